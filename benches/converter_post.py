@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# converter_post.py  code, code error and power of one conversion
+# ------------------------------------------------------------------------
+"""Reads the converter bench's data file and prints its figures.
+
+The code is read from data[9:0] just after valid rises, which is the
+start of the second cycle 0. Power is averaged over the conversion that
+ends there, from the first rising edge of sample, and counts every bench
+source that feeds the block: vdd (which also feeds the ibias source),
+vref and vcm.
+"""
+
+import math
+import os
+import sys
+
+BITS = 10
+FULL_SCALE_CODES = 1 << BITS
+READ_DELAY = 50e-9
+
+REQUIRED = ["time", "v(vdd)", "v(vref_src)", "v(vcm_src)", "i(vdd)", "i(vref)",
+            "i(vcm)", "v(par_vd)", "v(par_vref)", "v(sample)", "v(valid)"] + \
+           ["v(d%d)" % bit for bit in range(BITS)]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError("%s is empty" % path)
+    header = lines[0]
+    missing = [name for name in REQUIRED if name not in header]
+    if missing:
+        raise MeasureError("%s lacks columns %s" % (path, " ".join(missing)))
+    columns = {name: [] for name in header}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise MeasureError("%s line %d has %d fields, not %d"
+                               % (path, number, len(row), len(header)))
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise MeasureError("%s line %d is not numeric" % (path, number))
+        for name, value in zip(header, values):
+            if math.isnan(value):
+                raise MeasureError("%s line %d holds nan" % (path, number))
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasureError("%s holds fewer than two points" % path)
+    return columns
+
+
+def rising_edges(time, signal, threshold):
+    edges = []
+    for index in range(1, len(time)):
+        if signal[index - 1] < threshold <= signal[index]:
+            fraction = (threshold - signal[index - 1]) / (signal[index] - signal[index - 1])
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return edges
+
+
+def value_at(time, signal, when):
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            fraction = (when - time[index - 1]) / (time[index] - time[index - 1])
+            return signal[index - 1] + fraction * (signal[index] - signal[index - 1])
+    raise MeasureError("no data at %.3g s" % when)
+
+
+def average(time, signal, start, stop):
+    area = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        mid = 0.5 * (left + right)
+        area += value_at(time[index - 1:index + 1], signal[index - 1:index + 1], mid) * (right - left)
+    return area / (stop - start)
+
+
+def ideal_code(vd, vref):
+    lsb = 2.0 * vref / FULL_SCALE_CODES
+    return min(max(math.floor(vd / lsb) + FULL_SCALE_CODES // 2, 0), FULL_SCALE_CODES - 1)
+
+
+def measure(columns):
+    time = columns["time"]
+    threshold = 0.5 * columns["v(vdd)"][0]
+
+    # conversion window
+    starts = rising_edges(time, columns["v(sample)"], threshold)
+    if not starts:
+        raise MeasureError("sample never rises")
+    ends = rising_edges(time, columns["v(valid)"], threshold)
+    ends = [edge for edge in ends if edge > starts[0]]
+    if not ends:
+        raise MeasureError("valid never rises after the first sample")
+    start, stop = starts[0], ends[0]
+
+    # output code
+    read_time = stop + READ_DELAY
+    code = 0
+    for bit in range(BITS):
+        level = value_at(time, columns["v(d%d)" % bit], read_time)
+        if abs(level - threshold) < 0.25 * threshold:
+            raise MeasureError("data bit %d is at %.3f V, neither 0 nor 1" % (bit, level))
+        code |= (level > threshold) << bit
+    ideal = ideal_code(columns["v(par_vd)"][0], columns["v(par_vref)"][0])
+
+    # power from every bench source, positive when the source delivers it
+    power = {}
+    for name, volts, amps in (("vdd", "v(vdd)", "i(vdd)"),
+                              ("vref", "v(vref_src)", "i(vref)"),
+                              ("vcm", "v(vcm_src)", "i(vcm)")):
+        delivered = [-v * i for v, i in zip(columns[volts], columns[amps])]
+        power[name] = average(time, delivered, start, stop)
+
+    return {
+        "code": code,
+        "ideal_code": ideal,
+        "code_error_lsb": code - ideal,
+        "power_uw": 1e6 * sum(power.values()),
+        "power_vdd_uw": 1e6 * power["vdd"],
+        "power_vref_uw": 1e6 * power["vref"],
+        "power_vcm_uw": 1e6 * power["vcm"],
+        "conversion_ns": 1e9 * (stop - start),
+    }
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "converter.dat")
+    try:
+        figures = measure(read_table(path))
+    except (OSError, MeasureError) as error:
+        print("converter_post: %s" % error, file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,146 @@
+* jabsar comparator recovery after a full-scale decision
+* ------------------------------------------------------------------------
+* resolve.sp  comparator recovery from full scale to 0.9 mV
+* ------------------------------------------------------------------------
+
+.param vbig=-0.6 vsmall=0.9m interval=200n
+
+* ------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+
+vcmsrc vcmsrc 0 {vcm}
+rcm vcmsrc vcm 100
+ccm vcm 0 10n
+
+ibias vdd ibias 2u
+rbias vdd ibias 10meg
+
+* ------------------------------------------------------------------------
+* Controls, 1 ns edges through 1 kOhm
+* ------------------------------------------------------------------------
+* Release order as in the converter: S1, S2 3 ns later, then the top-plate reset.
+vs1  s1src  0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vs1b s1bsrc 0 pwl(0 0 20n 0 21n {vdd})
+vs2  s2src  0 pwl(0 {vdd} 23n {vdd} 24n 0)
+vs2b s2bsrc 0 pwl(0 0 23n 0 24n {vdd})
+vrst  rstsrc  0 pwl(0 {vdd} 26n {vdd} 27n 0)
+vrstb rstbsrc 0 pwl(0 0 26n 0 27n {vdd})
+* A full-scale decision, then the small input at 480 ns, strobed after the interval
+vstb stbsrc 0 pwl(0 0 270n 0 271n {vdd} 478n {vdd} 479n 0 {480n+interval} 0 {481n+interval} {vdd})
+rs1  s1src  s1  1k
+rs1b s1bsrc s1b 1k
+rs2  s2src  s2  1k
+rs2b s2bsrc s2b 1k
+rrst  rstsrc  rst  1k
+rrstb rstbsrc rstb 1k
+rstb stbsrc strobe 1k
+
+* ------------------------------------------------------------------------
+* Top plates
+* ------------------------------------------------------------------------
+* Each input sees one side of the DAC, 1024 units, stepped from its bottom
+* plates, and is reset to vcm through an lvt transmission gate of about 100 Ohm
+* at ss_cold.
+vbotp botpsrc 0 pwl(0 {vin_cm} 70n {vin_cm} 71n {vin_cm+vbig/2} 480n {vin_cm+vbig/2} 481n {vin_cm+vsmall/2})
+vbotn botnsrc 0 pwl(0 {vin_cm} 70n {vin_cm} 71n {vin_cm-vbig/2} 480n {vin_cm-vbig/2} 481n {vin_cm-vsmall/2})
+rbotp botpsrc botp 200
+rbotn botnsrc botn 200
+xdacp inp botp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+xdacn inn botn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1024 mult=1024
+
+xrstpn inp rst  vcm 0   sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xrstpp inp rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+xrstnn inn rst  vcm 0   sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xrstnp inn rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+
+* ------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------
+xdut vdd 0 inp inn vcm ibias s1 s1b s2 s2b strobe comp jabsar_comparator
+cload comp 0 10f
+
+.control
+set num_threads=1
+save v(comp) v(strobe) v(vdd)
+
+* ------------------------------------------------------------------------
+* Shortest interval for each sign
+* ------------------------------------------------------------------------
+* A run decides correctly when comp, 150 ns after the second strobe, has
+* the sign of the small input. The interval is bisected between 0 and
+* 400 ns down to 1.6 ns, and the delay from the strobe to comp is read on
+* the last run that decided correctly. A sign prints 1000 when 400 ns
+* fails or when the first decision did not have the opposite sign.
+set worst = 0
+set small = ( 0.9m -0.9m )
+foreach big -0.6 0.6
+  alterparam vbig = $big
+  alterparam vsmall = $small[1]
+  set want = 1
+  if $big gt 0
+    set want = 0
+  end
+  set lo = 0
+  set hi = 400e-9
+  set found = 1
+  set delay = 1
+
+  * the longest interval must work
+  alterparam interval = $hi
+  reset
+  let tstop = 631e-9 + $hi
+  tran 0.1n $&tstop
+  let last = length(v(comp)) - 1
+  let got = v(comp)[last] gt 0.5*v(vdd)[last]
+  if got ne $want
+    set found = 0
+  end
+  meas tran held find v(comp) at=470n
+  let first = held gt 0.5*v(vdd)[last]
+  if first eq $want
+    set found = 0
+  end
+
+  if $found eq 1
+    let half = 0.5*v(vdd)[last]
+    let tstart = 475e-9 + $hi
+    meas tran delay_hi trig v(strobe) val=$&half td=$&tstart rise=1 targ v(comp) val=$&half td=$&tstart cross=1
+    set delay = "$&delay_hi"
+    repeat 8
+      let mid = ($lo + $hi)/2
+      set mid = "$&mid"
+      alterparam interval = $mid
+      reset
+      let tstop = 631e-9 + $mid
+      tran 0.1n $&tstop
+      let last = length(v(comp)) - 1
+      let got = v(comp)[last] gt 0.5*v(vdd)[last]
+      if got eq $want
+        set hi = $mid
+        let half = 0.5*v(vdd)[last]
+        let tstart = 475e-9 + $mid
+        meas tran delay_mid trig v(strobe) val=$&half td=$&tstart rise=1 targ v(comp) val=$&half td=$&tstart cross=1
+        set delay = "$&delay_mid"
+      else
+        set lo = $mid
+      end
+    end
+  end
+
+  let t = 1000
+  if $found eq 1
+    let t = 1e9*($hi + $delay)
+  end
+  echo "t_ns_$want = $&t"
+  if $&t gt $worst
+    set worst = "$&t"
+  end
+  shift small
+end
+
+echo "t_ns = $worst"
+.endc
+
+.end

@@ -1,0 +1,113 @@
+..
+   ------------------------------------------------------------------------
+   design_review.rst  faults found in the converter plan and their fixes
+   ------------------------------------------------------------------------
+
+=============================
+jabsar design review findings
+=============================
+
+1 Result
+========
+
+The plan was reviewed against the specification before any circuit was
+designed. The reviewers worked concrete cases through it and reported only
+faults that they could show. The table below gives each case, its severity,
+the fix carried into the design and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold and cap high, a full-scale bottom-plate step pushes 13 pC
+       through an nfet-only top-plate reset whose gate overdrive is pinned by
+       vcm. The switch saturates and the top plate stays far from vcm for most
+       of the sampling cycle.
+     - fatal
+     - Complementary lvt reset gate, sized for 100 Ω or less at ss_cold.
+     - conversion rows, where every run converts from the reset state
+       (a full-scale step for every positive input)
+   * - 2
+     - Two 25 ns preamplifier stages recovering from a full-scale decision,
+       slewing included, do not settle in the 208 ns half-cycle at ss_cold,
+       and a resolve bench that timed only the latch could not see it.
+     - serious
+     - 8 µA tails and a small output node per stage. The resolve figure is
+       the shortest step-to-strobe interval that still decides 0.9 mV after
+       full scale, plus the latch delay.
+     - resolve_time at every corner
+   * - 3
+     - Two conversions a run and 90 offset samples take about 35 minutes of
+       CI on 8 cores.
+     - serious
+     - One conversion a run from the reset state, and a bounded bisection
+       in the offset bench.
+     - CPU time per bench in the README
+   * - 4
+     - A pfet_01v8 diode load needs 1.21 V of Vsg at ss_cold, so the stage
+       output sits near 0.4 V at 1.62 V and the gain with r = 0.6 falls to
+       12 to 14 dB.
+     - serious
+     - Gain from r between 0.7 and 0.8, wide long loads, and at least
+       0.12 V across the input pair.
+     - preamp rows at every corner, with the operating point printed by the
+       preamp bench
+   * - 5
+     - A latched stage reads a positive .tf conductance and a huge gain, so
+       the preamp rows could pass it.
+     - serious
+     - The preamp bench refuses a stage whose outputs are more than 5 mV
+       apart at its operating point, and steps of both signs must agree
+       within 1 dB.
+     - preamp bench
+   * - 6
+     - The comparator's sense was not stated, and read as drawn every
+       positive input converts to 0.
+     - serious
+     - comp is 1 when top_n is above top_p, and the trial bit is then kept.
+     - conversion rows with inputs of both signs, controller testbench
+   * - 7
+     - A terminating unit tied to a reference while tracking moves every
+       transition by half an LSB, so the held inputs sit on transitions.
+     - minor
+     - The terminating unit samples the input and is released to vss on the
+       p side and to vref on the n side.
+     - conversion rows at code centres
+   * - 8
+     - The sampler's conductance dips near 0.9 V at ss_cold, which makes the
+       tracking error of a near-Nyquist sine depend on the input.
+     - serious
+     - One transmission gate a bottom plate, sized at ss_cold so that R_on·C
+       varies by at most 1.5 ns over 0 to 1.2 V.
+     - sampler_tau_spread at every corner
+   * - 9
+     - An input held at DC during storage is stored and cancelled, so an
+       offset bench that applies it that way reads zero.
+     - minor
+     - The offset bench applies its input as a step through the DAC
+       capacitance after release and bisects it.
+     - offset bench
+   * - 10
+     - Most of S1's charge injection is not stored, because S2 opens only a
+       few nanoseconds later while PA2 is still settling.
+     - minor
+     - Counted as unstored with half-size dummies, and release steps of at
+       least 2 ns.
+     - comparator_offset, timing bench
+   * - 11
+     - A near-Nyquist sine at its zero crossing moves each input at
+       0.38 V/µs. Through a 500 Ω top-plate reset this puts 4.3 mV across
+       PA1 during storage, and with its own offset PA1 can leave its linear
+       range, so the latch offset returns at the input on steep parts of the
+       sine only.
+     - serious
+     - Top-plate reset of 100 Ω or less at ss_cold, which leaves under 1 mV
+       across PA1.
+     - reset_ron row of the DAC bench, and the storage-shift row of the
+       offset bench

@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------
+# test_converter_post.py  known answers for the converter figures
+# ------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import converter_post  # noqa: E402
+
+VDD = 1.8
+PERIOD = 416.667e-9
+
+
+def write_table(path, code, vd, vdd_amps=-10e-6, vref_amps=0.0, sample_rise=PERIOD,
+                valid_rise=13 * PERIOD, columns=None, drop=None):
+    names = list(converter_post.REQUIRED)
+    if drop:
+        names.remove(drop)
+    rows = []
+    steps = 2000
+    stop = valid_rise + 200e-9
+    for index in range(steps + 1):
+        time = stop * index / steps
+        sample = VDD if sample_rise <= time < sample_rise + PERIOD else 0.0
+        valid = VDD if valid_rise <= time < valid_rise + PERIOD else 0.0
+        data = [VDD if (time >= valid_rise and (code >> bit) & 1) else 0.0 for bit in range(10)]
+        values = {"time": time, "v(vdd)": VDD, "v(vref_src)": 1.2, "v(vcm_src)": 0.8,
+                  "i(vdd)": vdd_amps, "i(vref)": vref_amps, "i(vcm)": 0.0,
+                  "v(par_vd)": vd, "v(par_vref)": 1.2, "v(sample)": sample, "v(valid)": valid}
+        values.update({"v(d%d)" % bit: data[bit] for bit in range(10)})
+        rows.append(" ".join("%.9g" % values[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def run(path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/converter_post.py"), str(path)],
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result.returncode, figures
+
+
+@pytest.mark.parametrize("vd, ideal", [(-1.151953, 20), (0.165234, 582), (1.151953, 1003),
+                                       (0.0, 512), (-1.3, 0), (1.3, 1023)])
+def test_ideal_code(vd, ideal):
+    assert converter_post.ideal_code(vd, 1.2) == ideal
+
+
+def test_code_error_sign(tmp_path):
+    code, figures = run(write_table(tmp_path / "above.dat", 583, 0.165234))
+    assert code == 0 and figures["code"] == "583" and figures["code_error_lsb"] == "1"
+    code, figures = run(write_table(tmp_path / "below.dat", 580, 0.165234))
+    assert code == 0 and figures["code_error_lsb"] == "-2"
+
+
+def test_msb_is_bit_nine(tmp_path):
+    code, figures = run(write_table(tmp_path / "msb.dat", 512, -1.151953))
+    assert figures["code"] == "512" and figures["code_error_lsb"] == "492"
+
+
+def test_power_counts_vdd_and_vref(tmp_path):
+    code, figures = run(write_table(tmp_path / "power.dat", 582, 0.165234,
+                                    vdd_amps=-10e-6, vref_amps=-5e-6))
+    assert code == 0
+    assert float(figures["power_uw"]) == pytest.approx(18.0 + 6.0, rel=1e-3)
+    assert float(figures["power_vref_uw"]) == pytest.approx(6.0, rel=1e-3)
+
+
+def test_power_window_is_one_conversion(tmp_path):
+    code, figures = run(write_table(tmp_path / "window.dat", 582, 0.165234))
+    assert float(figures["conversion_ns"]) == pytest.approx(12 * PERIOD * 1e9, rel=1e-3)
+
+
+def test_missing_column_fails(tmp_path):
+    code, figures = run(write_table(tmp_path / "short.dat", 582, 0.165234, drop="v(d3)"))
+    assert code != 0 and not figures
+
+
+def test_missing_file_fails(tmp_path):
+    code, figures = run(tmp_path / "absent.dat")
+    assert code != 0 and not figures
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write_table(tmp_path / "garbled.dat", 582, 0.165234)
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run(path)
+    assert code != 0 and not figures
+
+
+def test_no_valid_fails(tmp_path):
+    code, figures = run(write_table(tmp_path / "novalid.dat", 582, 0.165234, valid_rise=1.0))
+    assert code != 0 and not figures
