@@ -102,7 +102,7 @@ foreach k $bits
   let j = j + 1
 end
 
-* MSB gate
+* MSB gate, R_on(v) for the model
 let ron = -1m/i(vb9)
 let rmin = vecmin(ron)
 let rmax = vecmax(ron)
@@ -112,6 +112,9 @@ while j lt points
   if ron[j] eq rmax
     let vmax = v(vin)[j]
   end
+  let vpoint = v(vin)[j]
+  let rpoint = ron[j]
+  echo "msb R_on at $&vpoint V: $&rpoint ohm"
   let j = j + 1
 end
 if vmax lt 0

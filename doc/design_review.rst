@@ -32,7 +32,7 @@ the fix carried into the design and the test or run that covers it.
      - fatal
      - Complementary lvt reset gate, sized for 100 Ω or less at ss_cold.
      - conversion rows, where every run converts from the reset state
-       (a full-scale step for every positive input)
+       (a full-scale step for every positive input), and reset_ron
    * - 2
      - Two 25 ns preamplifier stages recovering from a full-scale decision,
        slewing included, do not settle in the 208 ns half-cycle at ss_cold,
@@ -65,7 +65,8 @@ the fix carried into the design and the test or run that covers it.
      - The preamp bench refuses a stage whose outputs are more than 5 mV
        apart at its operating point, and steps of both signs must agree
        within 1 dB.
-     - preamp bench
+     - preamp bench. The planted fault with the cross-coupled pair wider
+       than the diode pair is not built yet and stands on the pending list.
    * - 6
      - The comparator's sense was not stated, and read as drawn every
        positive input converts to 0.
@@ -85,7 +86,8 @@ the fix carried into the design and the test or run that covers it.
      - serious
      - One transmission gate a bottom plate, sized at ss_cold so that R_on·C
        varies by at most 1.5 ns over 0 to 1.2 V.
-     - sampler_tau_spread at every corner
+     - sampler_tau_spread at every corner, with the MSB gate's R_on(v)
+       printed by the sampler bench at each corner
    * - 9
      - An input held at DC during storage is stored and cancelled, so an
        offset bench that applies it that way reads zero.
@@ -99,7 +101,8 @@ the fix carried into the design and the test or run that covers it.
      - minor
      - Counted as unstored with half-size dummies, and release steps of at
        least 2 ns.
-     - comparator_offset, timing bench
+     - comparator_offset, release_step at every corner, and the timing bench
+       once at ff, 1.98 V and -40 °C (2.66 ns)
    * - 11
      - A near-Nyquist sine at its zero crossing moves each input at
        0.38 V/µs. Through a 500 Ω top-plate reset this puts 4.3 mV across
@@ -107,7 +110,8 @@ the fix carried into the design and the test or run that covers it.
        range, so the latch offset returns at the input on steep parts of the
        sine only.
      - serious
-     - Top-plate reset of 100 Ω or less at ss_cold, which leaves under 1 mV
-       across PA1.
-     - reset_ron row of the DAC bench, and the storage-shift row of the
-       offset bench
+     - Top-plate reset of 100 Ω or less at ss_cold (81 Ω at vcm), which
+       leaves under 1 mV across PA1. With r = 0.7 the stage stays linear well
+       past that: the offset_shift bench at ss_cold read a worst offset of
+       0.35 mV over 30 samples with ±0.9 mV and 0.37 mV with ±4.3 mV.
+     - reset_ron at every corner, comparator_offset_shift at ss_cold

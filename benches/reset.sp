@@ -1,0 +1,78 @@
+jabsar top-plate reset on-resistance
+* ------------------------------------------------------------------------
+* reset.sp  top-plate reset R_on over the kick range
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------
+* Supplies and reference pins
+* ------------------------------------------------------------------------
+vdd   vdd   0     {vdd}
+vrefs vrefs 0     {vref}
+rref  vrefs vref  10
+cref  vref  0     100n
+vcms  vcms  0     {vcm}
+rcm   vcms  vcm   100
+ccm   vcm   0     10n
+
+* ------------------------------------------------------------------------
+* DAC in reset, bottom switches open
+* ------------------------------------------------------------------------
+* vkick sets the top plate against vcm, so the slope of its current reads
+* the reset gate's conductance. The plan lets the top plate reach 0.2 V to 1.4 V
+* when the bottom plates step at the start of sampling.
+vrst  rst   0     {vdd}
+vrstb rstb  0     0
+ven   en    0     0
+vbit  bit   0     0
+vkick top   vcm   0
+xd vdd 0 vref vcm top rst rstb en bit bit bit bit bit bit bit bit bit bit bit
++ bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 bott jabsar_dac
+rb9   bot9  0     1g
+rb8   bot8  0     1g
+rb7   bot7  0     1g
+rb6   bot6  0     1g
+rb5   bot5  0     1g
+rb4   bot4  0     1g
+rb3   bot3  0     1g
+rb2   bot2  0     1g
+rb1   bot1  0     1g
+rb0   bot0  0     1g
+rbt   bott  0     1g
+
+.control
+set num_threads=1
+
+* top plate swept over the kick range, 1 mV steps
+dc vkick -0.6 0.6 1m
+let g = deriv(-i(vkick))
+let points = length(g)
+let ron = 1/abs(g)
+
+* R_on at vcm, then the worst over the range
+let centre = 600
+let ron_ohm = ron[centre]
+let worst = vecmax(ron)
+let worst_v = -1
+let j = 0
+while j lt points
+  if ron[j] eq worst
+    let worst_v = v(top)[j]
+  end
+  if j % 100 eq 0
+    let v_top = v(top)[j]
+    let r = ron[j]
+    echo "top $&v_top V: R_on $&r ohm"
+  end
+  let j = j + 1
+end
+
+* 1e6 marks a figure that could not be measured
+if points ne 1201 or vecmin(g) le 0
+  let ron_ohm = 1e6
+  let worst = 1e6
+end
+echo "reset_ron_ohm = $&ron_ohm"
+echo "reset_ron_max_ohm = $&worst"
+echo "reset_ron_max_at_v = $&worst_v"
+.endc
+.end
