@@ -54,10 +54,11 @@ The converter bench converts inputs of both signs.
 
 ## 3 Results
 
-Every figure below comes from `signoff sim signoff/jabsar.toml BENCH --corner
-CORNER` on the schematic with estimated wire loads, run on 2026-12-23. No
-layout exists yet, so the rows that the specification judges on the extracted
-core are met on the schematic only and stand on the pending list. Corners are
+Every figure below comes from `signoff run signoff/jabsar.toml` as .ci/run
+calls it, run on 2026-12-23 on the schematic with estimated wire loads, and is
+read from the run's per-corner values (spec/values.csv). No layout exists yet,
+so the rows that the specification judges on the extracted core are met on the
+schematic only, and the layout stands on the pending list. Corners are
 tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot
 (ff, 1.98 V, 85 °C, res and cap low).
 
@@ -78,22 +79,25 @@ tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot
 | enob, enob_stretch, model_agreement | | | | | model, agreement | not built |
 | logic_bench, logic_reset, flow rows | | | | | logic, flow | not built |
 
-The power row is judged at tt only, and the figures in parentheses are
-printed for reference. The controller's own power is not counted yet,
+The power row is judged at tt only. The figures in parentheses come from
+`signoff sim signoff/jabsar.toml converter --corner ss_cold` (and ff_hot), run
+on the same day, and are given for reference. The controller's own power is not counted yet,
 because it comes from the flow's power report.
 
 The eight held inputs convert to their ideal codes (20, 160, 301, 441, 582,
 722, 863 and 1003) at all three corners, each from the reset state.
 
 The timing bench was also run once at ff, 1.98 V and −40 °C, the fastest
-crossing, where the shortest release step reads 2.66 ns. No other crossing
+crossing (`signoff sim signoff/jabsar.toml timing --corner ff_hot --at
+temp=-40`), where the shortest release step reads 2.66 ns. No other crossing
 has been run.
 
 ## 4 Simulation time
 
 The table below gives the CPU time of one run of each bench at tt, measured
 with `/usr/bin/time` around `signoff sim` on this 8-core machine (ss_cold for
-offset_shift, whose row runs there only).
+offset_shift, whose row runs there only). The whole `signoff run` took
+386 s on 8 cores, and .ci/run 6 min 39 s with 49 CPU minutes.
 
 | Bench | One run | Runs in a whole sign-off | CPU total, scaled from that run |
 |---|---|---|---|
