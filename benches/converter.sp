@@ -3,6 +3,7 @@ jabsar converter, one conversion from reset of a held input
 * converter.sp  whole converter, controller in d_cosim
 * ------------------------------------------------------------------------
 .include cells/jabsar_adc.spice
+.include cells/jabsar_comparator.spice
 
 * ------------------------------------------------------------------------
 * Supplies and references

@@ -59,6 +59,7 @@ xrstnp inn rstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=
 * ------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------
+.include cells/jabsar_comparator.spice
 xdut vdd 0 inp inn vcm ibias s1 s1b s2 s2b strobe comp jabsar_comparator
 cload comp 0 10f
 

@@ -43,6 +43,7 @@ xsn vdd 0 vinn trk trkb bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt jabsar_sampl
 xdn vdd 0 vref vcm top_n rst rstb en 0 one one one one one one one one one one
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt jabsar_dac
 
+.include cells/jabsar_comparator.spice
 xcomp vdd 0 top_n top_p vcm ibias s1 s1b s2 s2b strobe_buf comp jabsar_comparator
 ccomp  comp   0      10f
 
