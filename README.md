@@ -97,7 +97,7 @@ has been run.
 The table below gives the CPU time of one run of each bench at tt, measured
 with `/usr/bin/time` around `signoff sim` on this 8-core machine (ss_cold for
 offset_shift, whose row runs there only). The whole `signoff run` took
-386 s on 8 cores, and .ci/run 6 min 39 s with 49 CPU minutes.
+376 s on 8 cores, and .ci/run 6 min 27 s with 47 CPU minutes.
 
 | Bench | One run | Runs in a whole sign-off | CPU total, scaled from that run |
 |---|---|---|---|
