@@ -113,5 +113,5 @@ the fix carried into the design and the test or run that covers it.
      - Top-plate reset of 100 Ω or less at ss_cold (81 Ω at vcm), which
        leaves under 1 mV across PA1. With r = 0.7 the stage stays linear well
        past that: the offset_shift bench at ss_cold read a worst offset of
-       0.35 mV over 30 samples with ±0.9 mV and 0.37 mV with ±4.3 mV.
+       0.34 mV over 30 samples with ±0.9 mV and 0.37 mV with ±4.3 mV.
      - reset_ron at every corner, comparator_offset_shift at ss_cold

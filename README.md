@@ -64,9 +64,9 @@ tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| comparator_offset, 30 samples | ±1.5 mV | −0.22 to 0.31 mV | −0.20 to 0.34 mV | −0.38 to 0.41 mV | offset | schematic |
-| comparator_offset_shift, ±0.9 mV on PA1, 30 samples | ±1.5 mV | | −0.22 to 0.35 mV | | offset_shift | schematic |
-| preamp1_gain | ≥ 15 dB | 19.35 dB | 18.73 dB | 19.37 dB | preamp | schematic |
+| comparator_offset, 30 samples | ±1.5 mV | −0.22 to 0.30 mV | −0.20 to 0.33 mV | −0.30 to 0.41 mV | offset | schematic |
+| comparator_offset_shift, ±0.9 mV on PA1, 30 samples | ±1.5 mV | | −0.21 to 0.34 mV | | offset_shift | schematic |
+| preamp1_gain | ≥ 15 dB | 19.35 dB | 18.74 dB | 19.37 dB | preamp | schematic |
 | preamp2_gain | ≥ 15 dB | 19.43 dB | 18.82 dB | 19.43 dB | preamp | schematic |
 | preamp1_conductance, preamp2_conductance | > 0 | 9.65 µS | 11.55 µS | 8.70 µS | preamp | schematic |
 | resolve_time | ≤ 200 ns | 105.4 ns | 108.9 ns | 102.1 ns | resolve | schematic |
@@ -97,7 +97,7 @@ has been run.
 The table below gives the CPU time of one run of each bench at tt, measured
 with `/usr/bin/time` around `signoff sim` on this 8-core machine (ss_cold for
 offset_shift, whose row runs there only). The whole `signoff run` took
-376 s on 8 cores, and .ci/run 6 min 27 s with 47 CPU minutes.
+374 s on 8 cores, and .ci/run 6 min 24 s with 47 CPU minutes.
 
 | Bench | One run | Runs in a whole sign-off | CPU total, scaled from that run |
 |---|---|---|---|
