@@ -9,9 +9,9 @@ LIBRARY    := $(BUILD)/jabsar_sar.so
 RTL_BENCH  := tests/rtl/jabsar_sar_tb.sv
 COSIM_DECK := tests/cosim/jabsar_sar_cosim.sp
 
-.PHONY: all cosim convert test test-python test-rtl test-cosim clean
+.PHONY: all cosim layout layout-plot convert crossings test test-python test-rtl test-cosim clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------------
 # Main job: the eight held inputs on transistors at typical
@@ -19,6 +19,11 @@ all: cosim
 
 convert: cosim
 	signoff sim signoff/jabsar.toml converter --corner tt
+
+# Each block's shortest bench at the crossings of the supply, temperature
+# and passive ranges, outside CI. Writes doc/crossings.rst, failures too.
+crossings: cosim layout
+	crossings/run_crossings.sh
 
 # ------------------------------------------------------------------------
 # Controller library for d_cosim
@@ -38,6 +43,27 @@ $(LIBRARY): $(RTL_COSIM) $(RTL)
 	@library=$$(find $(BUILD)/cosim -maxdepth 1 -name '*.so'); \
 	if [ -z "$$library" ]; then cat $(BUILD)/cosim/vlnggen.log; exit 1; fi; \
 	mv "$$library" $@
+
+# ------------------------------------------------------------------------
+# Comparator core layout
+# ------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout/jabsar_comparator.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/jabsar_comparator.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/jabsar_comparator.tcl) > magic.log 2>&1 < /dev/null
+	@test -s $@ || { cat $(BUILD)/layout/magic.log; exit 1; }
+
+# The plot is committed, so it is remade by hand after a layout change.
+layout-plot: $(LAYOUT)
+	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT) \
+	    -rd png=doc/jabsar_comparator_layout.png
 
 # ------------------------------------------------------------------------
 # Tests
@@ -62,4 +88,4 @@ test-cosim: $(LIBRARY)
 	tests/cosim/run_cosim.sh $(COSIM_DECK)
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/cosim_test.log $(LIBRARY)
+	rm -rf $(BUILD)/layout $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/cosim_test.log $(LIBRARY)

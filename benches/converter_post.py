@@ -7,8 +7,11 @@
 The code is read from data[9:0] just after valid rises, which is the
 start of the second cycle 0. Power is averaged over the conversion that
 ends there, from the first rising edge of sample, and counts every bench
-source that feeds the block: vdd (which also feeds the ibias source),
-vref and vcm.
+source that the block draws on: vdd (which also feeds the ibias source),
+vref and vcm. Each source counts with the magnitude of its average power,
+because a buffer that sinks the block's current burns that power too.
+The peak of the latch inputs (the Cos2 top plates) is read over the whole
+run.
 """
 
 import math
@@ -19,8 +22,11 @@ BITS = 10
 FULL_SCALE_CODES = 1 << BITS
 READ_DELAY = 50e-9
 
+LATCH_INPUTS = ("v(xadc.xcomparator.latp)", "v(xadc.xcomparator.latn)")
+
 REQUIRED = ["time", "v(vdd)", "v(vref_src)", "v(vcm_src)", "i(vdd)", "i(vref)",
-            "i(vcm)", "v(par_vd)", "v(par_vref)", "v(sample)", "v(valid)"] + \
+            "i(vcm)", "v(par_vd)", "v(par_vref)", "v(sample)", "v(valid)",
+            LATCH_INPUTS[0], LATCH_INPUTS[1]] + \
            ["v(d%d)" % bit for bit in range(BITS)]
 
 
@@ -112,7 +118,7 @@ def measure(columns):
         code |= (level > threshold) << bit
     ideal = ideal_code(columns["v(par_vd)"][0], columns["v(par_vref)"][0])
 
-    # power from every bench source, positive when the source delivers it
+    # power of every bench source, positive when the source delivers it
     power = {}
     for name, volts, amps in (("vdd", "v(vdd)", "i(vdd)"),
                               ("vref", "v(vref_src)", "i(vref)"),
@@ -124,11 +130,12 @@ def measure(columns):
         "code": code,
         "ideal_code": ideal,
         "code_error_lsb": code - ideal,
-        "power_uw": 1e6 * sum(power.values()),
+        "power_uw": 1e6 * sum(abs(value) for value in power.values()),
         "power_vdd_uw": 1e6 * power["vdd"],
         "power_vref_uw": 1e6 * power["vref"],
         "power_vcm_uw": 1e6 * power["vcm"],
         "conversion_ns": 1e9 * (stop - start),
+        "latch_input_peak_v": max(max(columns[name]) for name in LATCH_INPUTS),
     }
 
 

@@ -2,7 +2,7 @@
 * offset.inc  comparator offset bisection, shared by the offset benches
 * ------------------------------------------------------------------------
 
-* The control section reads the input at 269 ns and the decision at 380 ns.
+* The control section reads the input at 269 ns and the decision at 320 ns.
 .param vd=0
 .param tstep=70n tstrobe=270n
 .csparam shift_v={pa1_shift}
@@ -23,38 +23,21 @@ save v(comp) v(vdd) v(inp) v(inn)
 * ------------------------------------------------------------------------
 * Bracket
 * ------------------------------------------------------------------------
-* The bracket is wider than the specification's limit, so an offset outside
-* it fails as +-1000 mV.
+* The bracket is wider than the specification's limit, and an offset
+* outside it prints 1000 mV.
 set lo = -4e-3
 set hi = 4e-3
-set failed = 0
 set repeat_failed = 0
 
-alterparam vd = $lo
-reset
-tran 0.1n 380n
-let last = length(v(comp)) - 1
-if v(comp)[last] gt 0.5*v(vdd)[last]
-  set failed = -1000
-end
-
-alterparam vd = $hi
-reset
-tran 0.1n 380n
-let last = length(v(comp)) - 1
-if v(comp)[last] lt 0.5*v(vdd)[last]
-  set failed = 1000
-end
-
 * ------------------------------------------------------------------------
-* Bisection, 8 mV down to 8 uV
+* Bisection, 8 mV down to 31 uV
 * ------------------------------------------------------------------------
-repeat 10
+repeat 8
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam vd = $mid
   reset
-  tran 0.1n 380n
+  tran 0.1n 320n
   let last = length(v(comp)) - 1
   if v(comp)[last] gt 0.5*v(vdd)[last]
     set hi = $mid
@@ -66,13 +49,15 @@ end
 * ------------------------------------------------------------------------
 * Repeat both ends
 * ------------------------------------------------------------------------
-* Both ends were decided once already, so a second run that disagrees
-* fails the figure. The figure is the top-plate difference at the strobe,
-* which leaves out what the reset gates injected on release because that
-* charge belongs to the DAC. vos_step_mv is the bottom-plate step itself.
+* Both ends must decide as the bisection left them. An offset beyond the
+* bracket leaves one end where it started, deciding the wrong way, so it
+* fails the figure like any run that disagrees. The figure is the
+* top-plate difference at the strobe, which leaves out what the reset
+* gates injected on release because that charge belongs to the DAC.
+* vos_step_mv is the bottom-plate step itself.
 alterparam vd = $lo
 reset
-tran 0.1n 380n
+tran 0.1n 320n
 let last = length(v(comp)) - 1
 if v(comp)[last] gt 0.5*v(vdd)[last]
   set repeat_failed = 1
@@ -83,7 +68,7 @@ set vin_low = "$&vin_low"
 
 alterparam vd = $hi
 reset
-tran 0.1n 380n
+tran 0.1n 320n
 let last = length(v(comp)) - 1
 if v(comp)[last] lt 0.5*v(vdd)[last]
   set repeat_failed = 1
@@ -99,9 +84,6 @@ let vos_step_mv = 500*($lo + $hi)
 let vos_mv = 500*($vin_low + $vin_high) - 1000*shift_v
 if $repeat_failed ne 0
   let vos_mv = 1000
-end
-if $failed ne 0
-  let vos_mv = $failed
 end
 echo "vos_step_mv = $&vos_step_mv"
 echo "vos_mv = $&vos_mv"

@@ -3,7 +3,7 @@
 * resolve.sp  comparator recovery from full scale to 0.9 mV
 * ------------------------------------------------------------------------
 
-.param vbig=-0.6 vsmall=0.9m interval=200n
+.param vbig=-1.2 vsmall=0.9m interval=200n
 .param pa1_shift=0
 
 * ------------------------------------------------------------------------
@@ -30,7 +30,7 @@ save v(comp) v(strobe) v(vdd)
 * fails or when the first decision did not have the opposite sign.
 set worst = 0
 set small = ( 0.9m -0.9m )
-foreach big -0.6 0.6
+foreach big -1.2 1.2
   alterparam vbig = $big
   alterparam vsmall = $small[1]
   set want = 1

@@ -1,6 +1,9 @@
 * ------------------------------------------------------------------------
 * jabsar_comparator.spice  two-stage offset-cancelled comparator core
 * ------------------------------------------------------------------------
+.include "jabsar_preamp.spice"
+.include "jabsar_latch.spice"
+
 .subckt jabsar_comparator vdd vss inp inn vcm ibias s1 s1b s2 s2b strobe comp
 
 * ------------------------------------------------------------------------
@@ -8,14 +11,11 @@
 * ------------------------------------------------------------------------
 * reference leg, 2 uA in from the ibias pin
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwb ibias vss 10f    ; estimate: vbn route to both tails
 
 * ------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------
 xpa1 vdd vss inp inn out1p out1n ibias jabsar_preamp
-cw1p out1p vss 5f    ; estimate: Cos1 bottom plate and route
-cw1n out1n vss 5f    ; estimate: Cos1 bottom plate and route
 
 * storage capacitors Cos1, bottom plate on the driven side
 xcos1p in2p out1p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -27,15 +27,11 @@ xms1p in2p s1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xms1n in2n s1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd1p in2p s1b in2p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd1n in2n s1b in2n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw2p in2p vss 3f    ; estimate: top plate route
-cw2n in2n vss 3f    ; estimate: top plate route
 
 * ------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------
 xpa2 vdd vss in2p in2n out2p out2n ibias jabsar_preamp
-cw3p out2p vss 5f    ; estimate: Cos2 bottom plate and route
-cw3n out2n vss 5f    ; estimate: Cos2 bottom plate and route
 
 * storage capacitors Cos2
 xcos2p latp out2p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -46,8 +42,6 @@ xms2p latp s2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xms2n latn s2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd2p latp s2b latp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd2n latn s2b latn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw4p latp vss 3f    ; estimate: top plate route
-cw4n latn vss 3f    ; estimate: top plate route
 
 * ------------------------------------------------------------------------
 * Latch

@@ -1,15 +1,18 @@
 * ------------------------------------------------------------------------
-* jabsar_latch.spice  StrongARM latch with NAND SR latch and buffer
+* jabsar_latch.spice  StrongARM latch with NOR SR latch and buffer
 * ------------------------------------------------------------------------
 .subckt jabsar_latch vdd vss inp inn strobe comp
 
-* clocked tail
-xm1 tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clocked tail, two fingers as drawn
+xm1a tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1b tail strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair
+* input pair, two 2 um fingers a side
 * W*L = 1.2 um2 keeps the latch offset near 5 mV sigma, which the preamps divide by about 60
-xm2 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2a xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3a xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3b xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * regenerative pair
 xm4 setb rstb xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -65,8 +65,10 @@ the fix carried into the design and the test or run that covers it.
      - The preamp bench refuses a stage whose outputs are more than 5 mV
        apart at its operating point, and steps of both signs must agree
        within 1 dB.
-     - preamp bench. The planted fault with the cross-coupled pair wider
-       than the diode pair is not built yet and stands on the pending list.
+     - preamp bench, and the planted fault in which the diode loads keep
+       four fingers a side, so the cross-coupled pair is the wider one
+       (tests/faults/preamp_diode_short.patch, caught by
+       preamp1_conductance)
    * - 6
      - The comparator's sense was not stated, and read as drawn every
        positive input converts to 0.
@@ -115,3 +117,45 @@ the fix carried into the design and the test or run that covers it.
        past that: the offset_shift bench at ss_cold read a worst offset of
        0.34 mV over 30 samples with ±0.9 mV and 0.37 mV with ±4.3 mV.
      - reset_ron at every corner, comparator_offset_shift at ss_cold
+   * - 12
+     - The resolve bench made its first decision at half of full scale. Its
+       bottom plates stepped by ±0.6 V differential, while a full-scale input
+       at the MSB trial gives the comparator ±1.2 V.
+     - minor
+     - The bench steps the bottom plates by ±1.2 V differential.
+     - resolve_time at every corner and at the crossings
+   * - 13
+     - The converter's power added the vcm source's power with its sign, so
+       the 0.09 µW that the block pushed into vcm was taken off the total,
+       although a buffer that sinks that current burns it.
+     - minor
+     - Each bench source counts with the magnitude of its average power.
+     - power, and the measurement test with a sinking source
+   * - 14
+     - The Cos2 top plates (the latch inputs) rose above the supply at
+       ss_cold, to 2.02 V once the estimated wire loads were taken off,
+       because a saturated PA2 lifts its high output from its stored level
+       of about 0.44 V to vdd and the latch kicks back at precharge.
+     - serious
+     - Anti-parallel lvt clamp diodes across each preamplifier's outputs,
+       which are off at balance (doc/failures.rst, section 2.1).
+     - latch_input_peak at every corner and at the crossings
+   * - 15
+     - No row held the whole converter under mismatch, where the DAC's
+       capacitor ratios and the comparator's offset act together.
+     - serious
+     - conversion_mismatch: five fixed-seed samples at tt and ss_cold, on
+       the eight held inputs and on both sides of the carries into bits 8
+       and 9.
+     - conversion_mismatch
+   * - 16
+     - The first layout drew the diode loads in 2 µm fingers and the
+       cross-coupled loads in 1.4 µm fingers, and the schematic drew single
+       wide devices. The kit's models are binned on finger width, so r was
+       no longer a width ratio, and the extracted first stage read 22.9 dB
+       at tt against 19.4 dB on the schematic.
+     - serious
+     - Both loads in 1 µm fingers, eight for the diode and six for the
+       cross-coupled pair (r = 0.75 by count), and every schematic lists its
+       fingers as drawn.
+     - preamp rows on the extracted core, LVS of the comparator core

@@ -48,3 +48,59 @@ missing does not stop ngspice, and the controller outputs then stay at zero.
 Fix: the Makefile builds in an empty folder, renames whatever library vlnggen
 leaves to ``build/jabsar_sar.so``, and fails when there is none. The converter
 post-processing fails a run in which valid never rises.
+
+2 Comparator
+============
+
+2.1 Latch inputs above the supply
+---------------------------------
+
+With the estimated wire loads taken off the comparator for its layout, the
+converter bench read 2.02 V on the Cos2 top plates (the latch inputs) at
+ss_cold, 0.4 V above the 1.62 V supply and above the 1.98 V top of the supply
+range. A large comparator input saturates PA2, whose high output then rises
+from its stored level of about 0.44 V to vdd. Cos2 carries that step onto the
+latch input, which S2 left at vcm (0.8 V), and the StrongARM latch adds about
+0.19 V of kickback when its internal nodes precharge at the falling strobe.
+
+Fix: each preamplifier has a pair of anti-parallel nfet_01v8_lvt diodes (W = 1
+µm, L = 0.5 µm) across its outputs, which hold a saturated stage's outputs
+within about 0.8 V of each other and are off at the balanced operating point.
+The peak fell to 1.59 V at ss_cold, gains and net conductances did not move,
+and the shorter overdrive shortened the recovery at ss_cold from 101 ns to
+78 ns. The row latch_input_peak holds the peak at or below 1.98 V at every
+corner.
+
+2.2 Load ratio lost to model bins
+---------------------------------
+
+The first drawn core put the diode loads in fingers of 2 µm and the
+cross-coupled loads in fingers of 1.4 µm, which gave the schematic's widths
+(8 µm and 5.6 µm) and passed LVS, since LVS merges parallel fingers. The
+extracted first stage read 22.9 dB at tt against 19.4 dB on the schematic. The
+kit's pfet_01v8 model is binned on finger width, so the two loads had
+different transconductance per micron and r was no longer 0.7.
+
+Fix: both loads are drawn in fingers of 1 µm, eight for each diode and six for
+each cross-coupled device, so r = 0.75 is a count of equal fingers. Every
+schematic lists its fingers one instance each, as drawn, so the schematic
+simulates the same bins and mismatch draws as the extracted core.
+
+3 Benches
+=========
+
+3.1 Offset bench step size
+--------------------------
+
+With the per-finger comparator the offset bench took about 45 s a sample,
+and a maximum step of 0.5 ns was tried to shorten it. On the nominal
+extracted core it read the same offset, but on mismatch sample 30 at ff_hot
+(schematic) it read 1.35 mV where 0.05 ns and 0.1 ns with reltol = 1e-4 both
+read 0.38 mV, and 0.2 ns read 0.54 mV. The charge that S1 and S2 inject on
+release is integrated poorly with long steps.
+
+Fix: the bench keeps its 0.1 ns step (0.34 mV on that sample, within
+0.04 mV of the converged value). It saves time instead by ending each run
+50 ns after the strobe, by eight bisection steps (31 µV) in place of ten,
+and by dropping the two bracket runs, because the repeat of both ends
+already fails an offset outside the bracket. A sample takes about 21 s.

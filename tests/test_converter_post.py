@@ -15,8 +15,8 @@ VDD = 1.8
 PERIOD = 416.667e-9
 
 
-def write_table(path, code, vd, vdd_amps=-10e-6, vref_amps=0.0, sample_rise=PERIOD,
-                valid_rise=13 * PERIOD, columns=None, drop=None):
+def write_table(path, code, vd, vdd_amps=-10e-6, vref_amps=0.0, vcm_amps=0.0, sample_rise=PERIOD,
+                valid_rise=13 * PERIOD, latch_peaks=(1.2, 1.1), drop=None):
     names = list(converter_post.REQUIRED)
     if drop:
         names.remove(drop)
@@ -29,9 +29,12 @@ def write_table(path, code, vd, vdd_amps=-10e-6, vref_amps=0.0, sample_rise=PERI
         valid = VDD if valid_rise <= time < valid_rise + PERIOD else 0.0
         data = [VDD if (time >= valid_rise and (code >> bit) & 1) else 0.0 for bit in range(10)]
         values = {"time": time, "v(vdd)": VDD, "v(vref_src)": 1.2, "v(vcm_src)": 0.8,
-                  "i(vdd)": vdd_amps, "i(vref)": vref_amps, "i(vcm)": 0.0,
+                  "i(vdd)": vdd_amps, "i(vref)": vref_amps, "i(vcm)": vcm_amps,
                   "v(par_vd)": vd, "v(par_vref)": 1.2, "v(sample)": sample, "v(valid)": valid}
         values.update({"v(d%d)" % bit: data[bit] for bit in range(10)})
+        # each latch input peaks once, at its own time
+        for name, peak, when in zip(converter_post.LATCH_INPUTS, latch_peaks, (0.3, 0.6)):
+            values[name] = peak if index == int(when * steps) else 0.8
         rows.append(" ".join("%.9g" % values[name] for name in names))
     path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
     return path
@@ -68,6 +71,28 @@ def test_power_counts_vdd_and_vref(tmp_path):
     assert code == 0
     assert float(figures["power_uw"]) == pytest.approx(18.0 + 6.0, rel=1e-3)
     assert float(figures["power_vref_uw"]) == pytest.approx(6.0, rel=1e-3)
+
+
+def test_power_counts_a_sinking_source(tmp_path):
+    # vcm sinks 2 uA at 0.8 V, so it takes 1.6 uW, which counts as drawn
+    code, figures = run(write_table(tmp_path / "sink.dat", 582, 0.165234,
+                                    vdd_amps=-10e-6, vcm_amps=2e-6))
+    assert code == 0
+    assert float(figures["power_vcm_uw"]) == pytest.approx(-1.6, rel=1e-3)
+    assert float(figures["power_uw"]) == pytest.approx(18.0 + 1.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("peaks, highest", [((1.9, 1.3), 1.9), ((1.3, 1.9), 1.9)])
+def test_latch_input_peak_either_side(tmp_path, peaks, highest):
+    code, figures = run(write_table(tmp_path / "peak.dat", 582, 0.165234, latch_peaks=peaks))
+    assert code == 0
+    assert float(figures["latch_input_peak_v"]) == pytest.approx(highest, rel=1e-3)
+
+
+def test_missing_latch_input_fails(tmp_path):
+    code, figures = run(write_table(tmp_path / "nolatch.dat", 582, 0.165234,
+                                    drop=converter_post.LATCH_INPUTS[1]))
+    assert code != 0 and not figures
 
 
 def test_power_window_is_one_conversion(tmp_path):

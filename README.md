@@ -25,16 +25,19 @@ StrongARM latch with an SR latch follows.
                                                     dac_p, ~dac_p ◄──┘
 ```
 
-The cells are hand-written SPICE subcircuits in cells/, one a file.
+The cells are hand-written SPICE subcircuits in cells/, one a file. Every
+device of the comparator core is listed a finger an instance, as drawn,
+because the kit's models are binned on finger width and each finger draws
+its own mismatch.
 
 | Cell | Function |
 |---|---|
 | jabsar_adc | top level, wiring only; the n-side DAC takes the inverted bits |
 | jabsar_sampler | one lvt transmission gate a bottom plate, sized with its capacitor |
 | jabsar_dac | 1024 cap_mim_m3_1 units of 2 µm × 2 µm, vref and vss switches with break-before-make drivers, lvt top-plate reset to vcm |
-| jabsar_preamp | one preamplifier stage, 8 µA tail |
-| jabsar_latch | StrongARM latch, SR latch and buffer |
-| jabsar_comparator | both preamps, Cos1 and Cos2 with S1 and S2 and half-size dummies, the latch and the ibias mirror |
+| jabsar_preamp | one preamplifier stage, 8 µA tail, both loads in 1 µm fingers (eight diode, six cross-coupled, r = 0.75), lvt clamp diodes across the outputs |
+| jabsar_latch | StrongARM latch, NOR SR latch and buffer |
+| jabsar_comparator | drawn core: both preamps, Cos1 and Cos2 with S1 and S2 and half-size dummies, the latch and the ibias mirror |
 | jabsar_timing | release order S1, S2, top-plate reset, sampler, bottom-plate enable, and the strobe buffer |
 | rtl/jabsar_sar.sv | conversion controller, run inside ngspice through d_cosim and Verilator |
 
