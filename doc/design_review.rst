@@ -123,7 +123,8 @@ the fix carried into the design and the test or run that covers it.
        at the MSB trial gives the comparator ±1.2 V.
      - minor
      - The bench steps the bottom plates by ±1.2 V differential.
-     - resolve_time at every corner and at the crossings
+     - resolve_time at every corner (108.7 ns at worst on the extracted
+       core) and at the crossings (118.7 ns at worst)
    * - 13
      - The converter's power added the vcm source's power with its sign, so
        the 0.09 µW that the block pushed into vcm was taken off the total,
@@ -139,7 +140,8 @@ the fix carried into the design and the test or run that covers it.
      - serious
      - Anti-parallel lvt clamp diodes across each preamplifier's outputs,
        which are off at balance (doc/failures.rst, section 2.1).
-     - latch_input_peak at every corner and at the crossings
+     - latch_input_peak at every corner (1.54 V at worst on the extracted
+       core) and at the crossings (1.54 V at worst)
    * - 15
      - No row held the whole converter under mismatch, where the DAC's
        capacitor ratios and the comparator's offset act together.
@@ -158,4 +160,5 @@ the fix carried into the design and the test or run that covers it.
      - Both loads in 1 µm fingers, eight for the diode and six for the
        cross-coupled pair (r = 0.75 by count), and every schematic lists its
        fingers as drawn.
-     - preamp rows on the extracted core, LVS of the comparator core
+     - preamp rows on the extracted core (19.22 dB at tt against 19.23 dB
+       on the schematic), LVS of the comparator core

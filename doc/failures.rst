@@ -56,7 +56,8 @@ post-processing fails a run in which valid never rises.
 ---------------------------------
 
 With the estimated wire loads taken off the comparator for its layout, the
-converter bench read 2.02 V on the Cos2 top plates (the latch inputs) at
+converter bench (``signoff sim signoff/jabsar.toml converter --corner
+ss_cold``) read 2.02 V on the Cos2 top plates (the latch inputs) at
 ss_cold, 0.4 V above the 1.62 V supply and above the 1.98 V top of the supply
 range. A large comparator input saturates PA2, whose high output then rises
 from its stored level of about 0.44 V to vdd. Cos2 carries that step onto the
@@ -77,7 +78,8 @@ corner.
 The first drawn core put the diode loads in fingers of 2 µm and the
 cross-coupled loads in fingers of 1.4 µm, which gave the schematic's widths
 (8 µm and 5.6 µm) and passed LVS, since LVS merges parallel fingers. The
-extracted first stage read 22.9 dB at tt against 19.4 dB on the schematic. The
+extracted first stage read 22.9 dB at tt in ``signoff run
+signoff/comparator.toml`` against 19.4 dB on the schematic. The
 kit's pfet_01v8 model is binned on finger width, so the two loads had
 different transconductance per micron and r was no longer 0.7.
 
@@ -95,9 +97,10 @@ simulates the same bins and mismatch draws as the extracted core.
 With the per-finger comparator the offset bench took about 45 s a sample,
 and a maximum step of 0.5 ns was tried to shorten it. On the nominal
 extracted core it read the same offset, but on mismatch sample 30 at ff_hot
-(schematic) it read 1.35 mV where 0.05 ns and 0.1 ns with reltol = 1e-4 both
-read 0.38 mV, and 0.2 ns read 0.54 mV. The charge that S1 and S2 inject on
-release is integrated poorly with long steps.
+(the schematic deck of ``signoff sim ... offset --samples 30 --schematic``,
+rerun in ngspice with each step) it read 1.35 mV, where 0.05 ns and 0.1 ns
+with reltol = 1e-4 both read 0.38 mV and 0.2 ns read 0.54 mV, so the figure
+had not converged at the longer steps.
 
 Fix: the bench keeps its 0.1 ns step (0.34 mV on that sample, within
 0.04 mV of the converged value). It saves time instead by ending each run

@@ -55,82 +55,145 @@ The comparator's output comp is 1 when v(top_n) is above v(top_p), which means
 that the input is at or above the trial level, and the trial bit is then kept.
 The converter bench converts inputs of both signs.
 
-## 3 Results
+## 3 Comparator core layout
 
-Every figure below comes from `signoff run signoff/jabsar.toml` as .ci/run
-calls it, run on 2026-12-23 on the schematic with estimated wire loads, and is
-read from the run's per-corner values (spec/values.csv). No layout exists yet,
-so the rows that the specification judges on the extracted core are met on the
-schematic only, and the layout stands on the pending list. Corners are
-tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot
-(ff, 1.98 V, 85 °C, res and cap low).
+The comparator core is drawn by one Magic script, layout/jabsar_comparator.tcl,
+from the kit's device generators, and `make layout` writes it to
+build/layout/jabsar_comparator.gds, which is not committed. The configuration
+signoff/comparator.toml (kind analog) holds it to zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, to an LVS match with the schematic, and
+to its locked row on the extracted core alone. In the CI run below it measured
+2717.2 µm² (44.92 µm × 60.49 µm) with 269.3 fF of extracted wiring
+capacitance.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
+![Comparator core layout](doc/jabsar_comparator_layout.png)
+
+The matched groups are placed as listed below. Every differential route has a
+mirror image about the block's axis, and the clock lines (s1, s1b, s2, s2b)
+run below the storage nodes.
+
+| Group | Arrangement |
+|---|---|
+| Input pair of each preamp | dummy, A B B A, dummy in one diffusion, each letter two 2.5/0.5 fingers, A gates contacted above and B gates below |
+| Diode loads | dummy, A4 B4 B4 A4, dummy in 1/1 fingers |
+| Cross-coupled loads | dummy, A3 B3 B3 A3, dummy in 1/1 fingers on the diode row's column grid |
+| Tails and bias | four 2/1 fingers with end dummies, the bias leg alike in its own ring |
+| Clamp diodes | mirror images beside the input pair, each in its own ring |
+| Cos1, Cos2 | side by side about the axis, top plates toward the amplifier |
+| S1, S2 | switch and half-size dummy in one ring a side, mirror images |
+| Latch | input pair A B B A with end dummies, StrongARM devices and inverters mirrored about the axis |
+
+The latch's single output buffer and its NOR latch are not symmetric, and the
+StrongARM upper devices and the SR latch have no dummies.
+
+## 4 Results
+
+The figures below come from one run of `bash .ci/run` in a fresh clone on
+2026-12-23, which calls `signoff run signoff/comparator.toml` and
+`signoff run signoff/jabsar.toml`, and are read from the runs' per-corner values
+(spec/values.csv). The comparator core is simulated from its extracted layout
+in every bench that contains it, and the DAC, sampler and timing cells from
+their schematics with estimated wire loads. The schematic figures of the
+comparator rows come from `signoff sim signoff/jabsar.toml BENCH --corner C
+--schematic` runs of the same benches on the same day (offset with
+`--samples 30`). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C,
+res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| comparator_offset, 30 samples | ±1.5 mV | −0.22 to 0.30 mV | −0.20 to 0.33 mV | −0.30 to 0.41 mV | offset | schematic |
-| comparator_offset_shift, ±0.9 mV on PA1, 30 samples | ±1.5 mV | | −0.21 to 0.34 mV | | offset_shift | schematic |
-| preamp1_gain | ≥ 15 dB | 19.35 dB | 18.74 dB | 19.37 dB | preamp | schematic |
-| preamp2_gain | ≥ 15 dB | 19.43 dB | 18.82 dB | 19.43 dB | preamp | schematic |
-| preamp1_conductance, preamp2_conductance | > 0 | 9.65 µS | 11.55 µS | 8.70 µS | preamp | schematic |
-| resolve_time | ≤ 200 ns | 105.4 ns | 108.9 ns | 102.1 ns | resolve | schematic |
+| comparator_offset, 30 samples | ±1.5 mV | −0.17 to 0.47 mV | −0.20 to 0.52 mV | −0.20 to 0.50 mV | offset | extracted core |
+| | | −0.23 to 0.27 mV | −0.26 to 0.24 mV | −0.30 to 0.36 mV | offset | schematic |
+| comparator_offset_shift, ±0.9 mV on PA1, 30 samples each | ±1.5 mV | | −0.20 to 0.52 mV | | offset_shift | extracted core |
+| preamp1_gain | ≥ 15 dB | 19.22 dB | 18.66 dB | 19.23 dB | preamp | extracted core |
+| | | 19.23 dB | 18.67 dB | 19.24 dB | preamp | schematic |
+| preamp2_gain | ≥ 15 dB | 19.30 dB | 18.75 dB | 19.29 dB | preamp | extracted core |
+| | | 19.31 dB | 18.76 dB | 19.31 dB | preamp | schematic |
+| preamp1_conductance, preamp2_conductance | > 0 | 9.60 µS | 11.45 µS | 8.65 µS | preamp | extracted core and schematic |
+| core_preamp1_gain (comparator.toml) | ≥ 15 dB | 19.22 dB | 18.66 dB | 19.23 dB | preamp | extracted core alone |
+| resolve_time | ≤ 200 ns | 107.3 ns | 105.1 ns | 108.7 ns | resolve | extracted core |
+| | | 77.2 ns | 77.6 ns | 78.6 ns | resolve | schematic |
 | conversion_typical, conversion (eight inputs) | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | converter | transistors |
-| power | ≤ 250 µW | 37.8 to 40.5 µW | (33.0 to 36.2 µW) | (56.5 to 58.9 µW) | converter | transistors |
+| conversion_mismatch, 5 samples, 10 inputs | ±2 LSB | 0 LSB | 0 LSB | | converter | transistors |
+| latch_input_peak | ≤ 1.98 V | 1.506 V | 1.539 V | 1.474 V | converter | transistors |
+| power | ≤ 250 µW | 38.2 to 40.9 µW | | | converter | transistors |
 | sampler_tau_spread | ≤ 1.5 ns | 0.18 ns | 0.99 ns | 0.10 ns | sampler | schematic |
 | reset_ron | ≤ 100 Ω | 15.8 Ω | 81.4 Ω | 11.2 Ω | reset | schematic |
-| release_step | ≥ 2 ns | 4.34 ns | 6.94 ns | 3.23 ns | timing | schematic |
-| closing_order | ≥ 2 ns | 3.69 ns | 4.72 ns | 3.11 ns | timing | schematic |
+| release_step | ≥ 2 ns | 4.34 ns | 6.96 ns | 3.23 ns | timing | schematic |
+| closing_order | ≥ 2 ns | 3.68 ns | 4.71 ns | 3.10 ns | timing | schematic |
 | enob, enob_stretch, model_agreement | | | | | model, agreement | not built |
 | logic_bench, logic_reset, flow rows | | | | | logic, flow | not built |
 
-The power row is judged at tt only. The figures in parentheses come from
-`signoff sim signoff/jabsar.toml converter --corner ss_cold` (and ff_hot), run
-on the same day, and are given for reference. The controller's own power is not counted yet,
-because it comes from the flow's power report.
+"Transistors" means the whole converter with the extracted comparator core.
+The power row is judged at tt only, and the controller's own power is not
+counted yet, because it comes from the flow's power report. The eight held
+inputs convert to their ideal codes (20, 160, 301, 441, 582, 722, 863 and
+1003) at all three corners, each from the reset state, and the ten inputs of
+conversion_mismatch (the held inputs and codes 511 and 512) convert to their
+ideal codes in all five samples at tt and ss_cold.
 
-The eight held inputs convert to their ideal codes (20, 160, 301, 441, 582,
-722, 863 and 1003) at all three corners, each from the reset state.
+A mismatch sample of the extracted core is not the same draw as the sample
+of that number on the schematic, because extraction renumbers the devices and
+the draws fall on other fingers. Over the 30 samples the extracted offsets
+average 0.03 to 0.05 mV above the schematic's at each corner, and their worst
+case is 0.52 mV against 0.36 mV.
 
-The timing bench was also run once at ff, 1.98 V and −40 °C, the fastest
-crossing (`signoff sim signoff/jabsar.toml timing --corner ff_hot --at
-temp=-40`), where the shortest release step reads 2.66 ns. No other crossing
-has been run.
+Both planted faults were caught in that run. With the diode loads drawn and
+listed with four fingers a side (tests/faults/preamp_diode_short.patch),
+preamp1_conductance read −1000 µS (a latched stage) at tt and −8.8 µS or less
+at the other corners. With the in2p route taken along the S2 control line
+(tests/faults/in2p_along_s2.patch), which passes DRC and LVS,
+comparator_offset_shift read 2.75 mV or more in all 60 runs.
 
-## 4 Simulation time
+`make crossings` runs each block's bench at seven crossings of the supply,
+temperature and passive ranges, outside CI, and writes doc/crossings.rst. In
+its run of 2026-12-23 every row was met. The closest figures were a resolve
+time of 118.7 ns at ss, 1.62 V and 85 °C, a shortest release step of 2.66 ns
+and closing order of 2.36 ns at ff, 1.98 V and −40 °C, a reset R_on of 81.4 Ω
+at ss_cold with res and cap low, and a latch input peak of 1.54 V at fs,
+1.62 V and −40 °C.
 
-The table below gives the CPU time of one run of each bench at tt, measured
-with `/usr/bin/time` around `signoff sim` on this 8-core machine (ss_cold for
-offset_shift, whose row runs there only). The whole `signoff run` took
-374 s on 8 cores, and .ci/run 6 min 24 s with 47 CPU minutes.
+## 5 Simulation time
+
+The table below gives the CPU time of one run of each bench on the extracted
+core at tt (ss_cold for offset_shift, whose row runs there only), measured
+with `/usr/bin/time` around `signoff sim`, the eight runs side by side on this
+8-core machine. The CI run above took 22 min 32 s of wall time and 152 CPU
+minutes, of which `signoff run signoff/jabsar.toml` spent 994 s on its rows and
+335 s on the two planted faults.
 
 | Bench | One run | Runs in a whole sign-off | CPU total, scaled from that run |
 |---|---|---|---|
-| converter | 28 s | 24 | 11 min |
-| offset | 16 s a sample | 90 | 24 min |
-| offset_shift | 14 s a sample | 60 | 14 min |
-| resolve | 35 s | 3 | 2 min |
-| timing | 26 s | 3 | 1.3 min |
+| converter | 27 s | 124 | 56 min |
+| offset | 22 s a sample | 90 | 33 min |
+| offset_shift | 21 s a sample | 60, and 60 for the in2p fault | 43 min |
+| resolve | 101 s | 3 | 5 min |
+| timing | 33 s | 3 | 1.6 min |
 | reset | 9 s | 3 | 0.5 min |
-| preamp | 2 s | 3 | 0.1 min |
-| sampler | 2 s | 3 | 0.1 min |
+| preamp | 5 s | 3, 3 in comparator.toml and 3 for the diode fault | 0.8 min |
+| sampler | 1.3 s | 3 | 0.1 min |
 
-## 5 Using the project
+## 6 Using the project
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its
 Verilator co-simulation, Verilator, Icarus Verilog, Yosys with read_slang,
-Python 3 with pytest, and `signoff`, the project's sign-off tool. Only a
-`signoff run` whose last line reads SIGNOFF PASS is signed off. While rows
-stand in signoff/pending the verdict is SIGNOFF OPEN.
+Magic, Netgen and KLayout, Python 3 with pytest, and `signoff`, the project's
+sign-off tool. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+off. signoff/comparator.toml ends SIGNOFF PASS. While rows stand in
+signoff/pending, signoff/jabsar.toml ends SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make convert` | builds the controller library and converts the eight held inputs on transistors at tt, printing each code, its ideal code and the error |
+| `make layout` | draws the comparator core into build/layout/jabsar_comparator.gds |
+| `make layout-plot` | renders the layout into doc/jabsar_comparator_layout.png |
+| `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst (about 12 minutes on 8 cores) |
 | `make test` | the measurement tests, the controller's RTL testbench, lint and synthesis check, and the d_cosim bit-order check |
 | `bash .ci/run` | builds from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test` |
 
-## 6 Open items
+## 7 Open items
 
 signoff/pending lists every row and part that is not met or not built, with
-its reason and best figure: the real-number model, its agreement with the
+its reason: the real-number model and its ENOB, its agreement with the
 transistors, the logic bench and reset test, the controller's flow, the
-comparator core's layout with its extracted reruns, the planted faults, the
-crossings and the comparator noise estimate.
+planted faults of the model and the controller, and the comparator noise
+estimate.
