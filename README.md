@@ -68,9 +68,8 @@ capacitance.
 
 ![Comparator core layout](doc/jabsar_comparator_layout.png)
 
-The matched groups are placed as listed below. Every differential route has a
-mirror image about the block's axis, and the clock lines (s1, s1b, s2, s2b)
-run below the storage nodes.
+The matched groups are placed as listed below, symmetric about the block's
+axis, and the clock lines (s1, s1b, s2, s2b) run below the storage nodes.
 
 | Group | Arrangement |
 |---|---|
@@ -83,8 +82,13 @@ run below the storage nodes.
 | S1, S2 | switch and half-size dummy in one ring a side, mirror images |
 | Latch | input pair A B B A with end dummies, StrongARM devices and inverters mirrored about the axis |
 
-The latch's single output buffer and its NOR latch are not symmetric, and the
-StrongARM upper devices and the SR latch have no dummies.
+The routes are not exact mirror images everywhere. In each preamp in2p (or
+latp) enters the input pair's upper gate bar and in2n (or latn) the lower
+one, with equal lengths, and the load rows feed outp through two metal2 taps
+and outn through one. The output trunks and the latch's setb and rstb tracks
+start and end at different heights on the two sides. The latch's single
+output buffer and its NOR latch are not symmetric, and the StrongARM upper
+devices and the SR latch have no dummies.
 
 ## 4 Results
 
