@@ -82,10 +82,10 @@ axis, and the clock lines (s1, s1b, s2, s2b) run below the storage nodes.
 | S1, S2 | switch and half-size dummy in one ring a side, mirror images |
 | Latch | input pair A B B A with end dummies, StrongARM devices and inverters mirrored about the axis |
 
-The routes are not exact mirror images everywhere. In each preamp in2p (or
-latp) enters the input pair's upper gate bar and in2n (or latn) the lower
-one, with equal lengths, and the load rows feed outp through two metal2 taps
-and outn through one. The output trunks and the latch's setb and rstb tracks
+The routes are not exact mirror images everywhere. in2p enters the second
+preamp's input pair on its upper gate bar and in2n on its lower one, and latp
+and latn reach the latch's pair the same way, each pair with equal lengths.
+The load rows feed outp through two metal2 taps and outn through one. The output trunks and the latch's setb and rstb tracks
 start and end at different heights on the two sides. The latch's single
 output buffer and its NOR latch are not symmetric, and the StrongARM upper
 devices and the SR latch have no dummies.
