@@ -25,9 +25,8 @@ READ_DELAY = 50e-9
 LATCH_INPUTS = ("v(xadc.xcomparator.latp)", "v(xadc.xcomparator.latn)")
 
 REQUIRED = ["time", "v(vdd)", "v(vref_src)", "v(vcm_src)", "i(vdd)", "i(vref)",
-            "i(vcm)", "v(par_vd)", "v(par_vref)", "v(sample)", "v(valid)",
-            LATCH_INPUTS[0], LATCH_INPUTS[1]] + \
-           ["v(d%d)" % bit for bit in range(BITS)]
+            "i(vcm)", "v(par_vd)", "v(par_vref)", "v(sample)", "v(valid)"] + \
+           list(LATCH_INPUTS) + ["v(d%d)" % bit for bit in range(BITS)]
 
 
 class MeasureError(Exception):

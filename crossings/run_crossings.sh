@@ -7,8 +7,13 @@ cd "$(dirname "$0")/.."
 
 config=crossings/crossings.toml
 out=build/crossings
-held=-1.151953,-0.823828,-0.493359,-0.165234,0.165234,0.493359,0.823828,1.151953
-corners="ss_hot_low ff_hot_low ff_cold_high sf_cold_low fs_cold_low ss_cold_rc_low ff_hot_rc_high"
+
+# crossings from this file's own corners, held inputs from the row conversion
+corners=$(python3 -c 'import sys, tomllib
+print(" ".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' "$config") || exit 1
+held=$(python3 -c 'import sys; sys.path.insert(0, "crossings"); import tabulate
+row = [s for s in tabulate.read_entries(sys.argv[1], "spec") if s["name"] == "conversion"][0]
+print(",".join(str(v) for v in row["at"]["vd"]))' "$config") || exit 1
 benches="preamp resolve sampler reset timing"
 
 rm -rf "$out"
