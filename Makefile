@@ -9,7 +9,8 @@ LIBRARY    := $(BUILD)/jabsar_sar.so
 RTL_BENCH  := tests/rtl/jabsar_sar_tb.sv
 COSIM_DECK := tests/cosim/jabsar_sar_cosim.sp
 
-.PHONY: all cosim layout layout-plot convert crossings test test-python test-rtl test-cosim clean
+.PHONY: all cosim layout layout-plot convert crossings linearity datasheet-plots test test-python \
+        test-rtl test-cosim clean
 
 all: cosim layout
 
@@ -24,6 +25,29 @@ convert: cosim
 # and passive ranges, outside CI. Writes doc/crossings.rst, failures too.
 crossings: cosim layout
 	crossings/run_crossings.sh
+
+# The model's DNL, INL and spectrum at every corner, from block runs at
+# that corner, outside CI. Writes doc/linearity.rst, failures too.
+linearity: cosim layout
+	python3 model/record_linearity.py
+
+# ------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------
+
+DATASHEET := $(BUILD)/datasheet
+
+# The plots are committed, so they are remade by hand after a design change.
+datasheet-plots: linearity
+	rm -rf $(DATASHEET)
+	signoff sim signoff/jabsar.toml preamp --corner tt --out $(DATASHEET)/preamp
+	signoff sim signoff/jabsar.toml resolve --corner tt --out $(DATASHEET)/resolve
+	seed=$$(sed -n 's/^worst_seed = //p' $(BUILD)/linearity/tt/spec/model/tt/command.log); \
+	python3 doc/plot_datasheet.py \
+	    --codes $(BUILD)/linearity/tt/spec/model/tt/model/seed$$seed.codes \
+	    --linearity $(BUILD)/linearity/tt.linearity.csv \
+	    --preamp $(DATASHEET)/preamp/spec/preamp/tt/preamp_step_pos.dat \
+	    --recovery $(DATASHEET)/resolve/spec/resolve/tt/recovery.dat
 
 # ------------------------------------------------------------------------
 # Controller library for d_cosim
@@ -77,6 +101,7 @@ test-rtl: $(RTL_BENCH) $(RTL)
 	vvp -n $(BUILD)/rtl/jabsar_sar_tb.vvp
 	verilator --lint-only -Wall $(RTL)
 	verilator --lint-only -Wall --top-module jabsar_sar_cosim $(RTL_COSIM) $(RTL)
+	verilator --lint-only -Wall --top-module jabsar_model model/jabsar_model.sv $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top jabsar_sar; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*"
 
 test: test-python test-rtl test-cosim
@@ -88,4 +113,5 @@ test-cosim: $(LIBRARY)
 	tests/cosim/run_cosim.sh $(COSIM_DECK)
 
 clean:
-	rm -rf $(BUILD)/layout $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/cosim_test.log $(LIBRARY)
+	rm -rf $(BUILD)/layout $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/cosim_test.log $(LIBRARY) \
+	    $(BUILD)/linearity $(BUILD)/datasheet $(BUILD)/flow

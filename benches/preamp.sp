@@ -58,6 +58,8 @@ set rout2 = "$&rout"
 * Each stage's gain is the change of its output over the change of its own
 * input between the step and 200 ns later, so Cos1 is not counted in either.
 set sign = ( pos neg )
+set wr_singlescale
+set wr_vecnames
 foreach amplitude 0.5m -0.5m
   alterparam vd = $amplitude
   reset
@@ -78,6 +80,8 @@ foreach amplitude 0.5m -0.5m
   let g2 = (dout2_b - dout2_a)/(din2_b - din2_a)
   set g1_$sign[1] = "$&g1"
   set g2_$sign[1] = "$&g2"
+  wrdata preamp_step_$sign[1].dat v(inp) v(inn) v(xdut.in2p) v(xdut.in2n)
+  + v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
   shift sign
 end
 

@@ -18,7 +18,11 @@ vbotn botnsrc 0 pwl(0 {vin_cm} 70n {vin_cm} 71n {vin_cm-vbig/2} 480n {vin_cm-vbi
 
 .control
 set num_threads=1
-save v(comp) v(strobe) v(vdd)
+save v(comp) v(strobe) v(vdd) v(inp) v(inn)
++ v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.latp) v(xdut.latn)
+set wr_singlescale
+set wr_vecnames
+set recorded = 0
 
 * ------------------------------------------------------------------------
 * Shortest interval for each sign
@@ -53,6 +57,13 @@ foreach big -1.2 1.2
     set found = 0
   end
   meas tran held find v(comp) at=470n
+
+  * waveforms of the first run, for the datasheet
+  if $recorded eq 0
+    wrdata recovery.dat v(inp) v(inn) v(xdut.out1p) v(xdut.out1n)
+    + v(xdut.out2p) v(xdut.out2n) v(xdut.latp) v(xdut.latn) v(strobe) v(comp)
+    set recorded = 1
+  end
   let first = held gt 0.5*v(vdd)[last]
   if first eq $want
     set found = 0

@@ -96,13 +96,16 @@ foreach k $bits
   let tau = ron*cbit*1e9
   let tspread = vecmax(tau) - vecmin(tau)
   echo "bit $k: C = $&cbit F, R_on $&rmin to $&rmax ohm, spread $&tspread ns"
+  echo "tau_table $k ns: $&tau"
   if tspread gt spread
     let spread = tspread
   end
   let j = j + 1
 end
 
-* MSB gate, R_on(v) for the model
+echo "tau_table volts: $&v(vin)"
+
+* MSB gate, R_on(v)
 let ron = -1m/i(vb9)
 let rmin = vecmin(ron)
 let rmax = vecmax(ron)

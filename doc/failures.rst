@@ -107,3 +107,22 @@ Fix: the bench keeps its 0.1 ns step (0.34 mV on that sample, within
 50 ns after the strobe, by eight bisection steps (31 µV) in place of ten,
 and by dropping the two bracket runs, because the repeat of both ends
 already fails an offset outside the bracket. A sample takes about 21 s.
+
+3.2 Noise bench lost its operating point at -40 °C
+--------------------------------------------------
+
+The comparator's noise is taken from ``.noise`` with S1 and S2 open, as they
+are while the preamplifiers amplify. The first noise bench drove both switch
+gates to ground. At ss_cold the PA2 and latch inputs then had no DC path but
+junction leakage, and the operating point put both at 0.4 mV instead of
+0.8 V, so the noise and gain were those of a stage with its inputs at ground.
+Subthreshold conduction of the open lvt switches is too weak at -40 °C to
+hold them at vcm.
+
+Fix: the bench (model/blocks/comparator_noise.sp) raises both switch gates
+in 50 mV steps above vcm and takes the lowest level that holds both inputs
+within 10 mV of vcm while the gain at 20 kHz stays within 2 % of that at
+100 kHz, so the switches' high-pass corner lies below the integrated band,
+which starts at 100 kHz. The levels found were 0.2 V above vcm at tt,
+0.45 V at ss_cold and 0.05 V at ff_hot. A corner where no level serves
+fails the bench.

@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------
+# config.mk  ORFS design configuration of the conversion controller
+# ------------------------------------------------------------------------
+
+JABSAR_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------
+
+export DESIGN_NAME        = jabsar_sar
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(JABSAR_ROOT)/rtl/jabsar_sar.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(JABSAR_ROOT)/flow/constraint.sdc
+
+# The flow takes ABC's target from the SDC's -period as if it were in ps.
+export ABC_CLOCK_PERIOD_IN_PS = 416667
+
+# ------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------
+
+export CORE_UTILIZATION = 35
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
+
+# ------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------
+
+# Timing is repaired at both corners at once, so hold is fixed at the fast
+# one and setup at the slow one.
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1

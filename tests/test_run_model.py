@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------
+# test_run_model.py  block-run parsing and parameters of the model
+# ------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import run_model  # noqa: E402
+from run_model import BITS, BlockRunError  # noqa: E402
+
+
+# ------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------
+
+def test_figures_read_quoted_echo_lines():
+    log = 'noise\n"vos_mv = 0.25"\ngain1_db = 19.2\n'
+    assert run_model.figures(log, ["vos_mv", "gain1_db"], "t") == {"vos_mv": 0.25, "gain1_db": 19.2}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(BlockRunError):
+        run_model.figures("vos_mv = 0.25\n", ["vos_mv", "gain1_db"], "t")
+
+
+def test_garbled_or_nan_figure_fails():
+    with pytest.raises(BlockRunError):
+        run_model.figures("vos_mv = abc\n", ["vos_mv"], "t")
+    with pytest.raises(BlockRunError):
+        run_model.figures("vos_mv = nan\n", ["vos_mv"], "t")
+
+
+# ------------------------------------------------------------------------
+# DAC weights
+# ------------------------------------------------------------------------
+
+UNITS = [512, 256, 128, 64, 32, 16, 8, 4, 2, 1, 1]
+
+
+def dac_figures(unit, parasitic, units_p=UNITS):
+    """Figures of a binary array of the given unit and top-plate parasitic,
+    as the DAC block run prints them."""
+    values = {}
+    for side, units in (("p", units_p), ("n", UNITS)):
+        array = sum(units) * unit
+        values["array_" + side] = array
+        for bit, count in zip(BITS, units):
+            values["share_%s%s" % (side, bit)] = count * unit / (array + parasitic)
+    return values
+
+
+def test_weights_recover_units_and_parasitic():
+    result = run_model.weights_from_figures(dac_figures(10e-15, 400e-15))
+    for side in "pn":
+        assert result["cap_" + side][0] == pytest.approx(5.12e-12, rel=1e-9)
+        assert result["cap_" + side][-1] == pytest.approx(10e-15, rel=1e-9)
+        assert result["cpar_" + side] == pytest.approx(400e-15, rel=1e-6)
+
+
+def test_weights_follow_a_short_bit():
+    short = list(UNITS)
+    short[1] = 128
+    result = run_model.weights_from_figures(dac_figures(10e-15, 300e-15, short))
+    assert result["cap_p"][1] == pytest.approx(1.28e-12, rel=1e-6)
+    assert result["cap_n"][1] == pytest.approx(2.56e-12, rel=1e-6)
+    assert result["cpar_p"] == pytest.approx(300e-15, rel=1e-6)
+
+
+def test_weights_refuse_shares_that_add_to_one_or_more():
+    values = dac_figures(10e-15, 0)
+    with pytest.raises(BlockRunError):
+        run_model.weights_from_figures(values)
+    values = dac_figures(10e-15, 100e-15)
+    values["share_n9"] = -0.1
+    with pytest.raises(BlockRunError):
+        run_model.weights_from_figures(values)
+
+
+# ------------------------------------------------------------------------
+# Sampler tables
+# ------------------------------------------------------------------------
+
+def sampler_log(skip=None):
+    lines = ['"tau_table volts: 0 0.6 1.2"']
+    for index, bit in enumerate(BITS):
+        if bit != skip:
+            lines.append('"tau_table %s ns: %g %g %g"' % (bit, 0.2 + index, 0.4, 0.3))
+    return "\n".join(lines)
+
+
+def test_tau_tables_in_seconds():
+    volts, taus = run_model.tau_tables(sampler_log())
+    assert volts == [0, 0.6, 1.2]
+    assert taus["9"] == pytest.approx([0.2e-9, 0.4e-9, 0.3e-9])
+    assert taus["8"][0] == pytest.approx(1.2e-9)
+
+
+def test_tau_tables_refuse_a_missing_bit_or_garbled_line():
+    with pytest.raises(BlockRunError):
+        run_model.tau_tables(sampler_log(skip="t"))
+    with pytest.raises(BlockRunError):
+        run_model.tau_tables(sampler_log() + '\n"tau_table 3 ns: 0.1 x 0.2"')
+    with pytest.raises(BlockRunError):
+        run_model.tau_tables("")
+
+
+# ------------------------------------------------------------------------
+# Worst seed and comparator noise
+# ------------------------------------------------------------------------
+
+def test_worst_seed_in_both_orders():
+    assert run_model.worst({1: 9.9, 2: 9.4}) == (2, 9.4)
+    assert run_model.worst({1: 9.4, 2: 9.9}) == (1, 9.4)
+    with pytest.raises(BlockRunError):
+        run_model.worst({})
+
+
+def test_comparator_noise_total():
+    parameters = {"temp_k": 300.0, "gain1": 10.0, "gain2": 10.0,
+                  "noise_v": 100e-6, "cos1_f": 100e-15, "cos2_f": 100e-15}
+    thermal = run_model.BOLTZMANN * 300.0
+    expected = math.sqrt(2 * 1e-8 + 2 * thermal / 100e-15 / 100 + 2 * thermal / 100e-15 / 1e4)
+    assert run_model.comparator_noise_total(parameters) == pytest.approx(expected)
+    assert run_model.comparator_noise_total(parameters) == pytest.approx(144.2e-6, rel=0.01)
+
+
+# ------------------------------------------------------------------------
+# Netlist and decks
+# ------------------------------------------------------------------------
+
+NETLIST = """* The cells of bench model
+* jabsar_comparator, extracted by Magic
+.subckt jabsar_comparator vdd vss inp inn vcm ibias s1 s1b s2 s2b strobe comp
+X20 latn out2n sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+X48 latp out2p sky130_fd_pr__cap_mim_m3_1 l=6 w=7
+X108 in2p out1p sky130_fd_pr__cap_mim_m3_1 l=5 w=7
+.ends
+.subckt jabsar_dac vdd vss
+.ends
+"""
+
+
+def test_storage_capacitors_by_their_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    sizes = run_model.storage_capacitors(str(path))
+    assert sizes == {"cos1": ("7", "5"), "cos2": ("7", "6")}
+    path.write_text(NETLIST.replace("in2p out1p", "in2p out1n"))
+    with pytest.raises(BlockRunError):
+        run_model.storage_capacitors(str(path))
+
+
+def test_extracted_inner_nets_are_renamed(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    instances = run_model.flattened_instances(str(path))
+    assert {"xpa1", "xpa2", "xlatch"} <= instances
+    text = "let a = v(xdut.xpa1.tail)\nsave v(xadc.xcomparator.latp)\n"
+    renamed = run_model.probe_names(text, instances)
+    assert "v(xdut.xpa1_tail)" in renamed
+    assert "v(xadc.xcomparator.latp)" in renamed
+
+
+def test_inline_drops_netlist_cells_and_keeps_the_top_level():
+    cells = {"jabsar_comparator", "jabsar_dac", "jabsar_sampler", "jabsar_timing"}
+    text = run_model.inline("benches/converter.sp", cells)
+    assert ".subckt jabsar_adc" in text
+    assert ".include cells/jabsar_comparator.spice" not in text
+    assert "$ROOT" not in text
+    text = run_model.inline("benches/offset.sp", cells)
+    assert "xdut vdd 0 inp inn" in text
+    assert ".include" not in text

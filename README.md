@@ -9,7 +9,7 @@ is 2.34375 mV, and puts out offset binary. A conversion takes 12 cycles of a
 Its comparator cancels its own offset. Two open-loop preamplifiers store
 their output offsets on MIM capacitors, and each is an nfet_01v8_lvt pair
 loaded by diode-connected pfet_01v8 devices in parallel with a cross-coupled
-pfet_01v8 pair (W_x/W_d = 0.7), which sets the gain by a width ratio. A
+pfet_01v8 pair (W_x/W_d = 0.75), which sets the gain by a width ratio. A
 StrongARM latch with an SR latch follows.
 
 ## 1 Block diagram
@@ -39,7 +39,8 @@ its own mismatch.
 | jabsar_latch | StrongARM latch, NOR SR latch and buffer |
 | jabsar_comparator | drawn core: both preamps, Cos1 and Cos2 with S1 and S2 and half-size dummies, the latch and the ibias mirror |
 | jabsar_timing | release order S1, S2, top-plate reset, sampler, bottom-plate enable, and the strobe buffer |
-| rtl/jabsar_sar.sv | conversion controller, run inside ngspice through d_cosim and Verilator |
+| rtl/jabsar_sar.sv | conversion controller, run inside ngspice through d_cosim and Verilator, and taken through the stock OpenROAD flow on sky130hd by flow/run_flow.sh |
+| model/jabsar_model.sv | real-number model of the whole block for the chip's simulations, with the controller inside and its parameters from block runs |
 
 ## 2 Operation
 
@@ -90,7 +91,60 @@ start and end at different heights on the two sides. The latch's single
 output buffer and its NOR latch are not symmetric, and the StrongARM upper
 devices and the SR latch have no dummies.
 
-## 4 Results
+## 4 Real-number model
+
+model/jabsar_model.sv is a real-number SystemVerilog model of the whole block
+with the block's pins (analog pins as reals) and the controller
+rtl/jabsar_sar.sv inside it. At the fall of sample each bottom plate holds
+its input less the tracking lag τ_k(v)·dv/dt of its sampler gate, and each
+top plate takes the kT/C noise of its whole capacitance. At each rise of
+strobe the top plates follow from the bit capacitances, the trial word and
+the top-plate parasitic, and the comparator decides on
+G2·(G1·(v_in − V_os + n_amp) + n_Cos1) + n_Cos2, where n_amp has √2 times the
+amplifying-state noise (the stored copy adds the same again) and n_Cos1 and
+n_Cos2 are the kT/C of the storage capacitors. Every random draw comes from a
+fixed seed.
+
+The parameters come from block runs at the corner that signoff sets, made by
+model/run_model.py through the corner's header and netlist, with the
+comparator core extracted. The table below lists them.
+
+| Parameter | Block run |
+|---|---|
+| bit capacitances and top-plate parasitic, each side | model/blocks/dac_weights.sp: AC with the top plates held (array capacitance) and floating (each bit's share), with the comparator and route load of the converter, once without mismatch and once for each of five fixed mismatch seeds |
+| τ_k(v) of every sampler gate, 0 to 1.2 V | benches/sampler.sp |
+| comparator offset V_os | benches/offset.sp |
+| G1, G2 | benches/preamp.sp |
+| amplifying-state noise, Cos1, Cos2 | model/blocks/comparator_noise.sp: `.noise` from 100 kHz to 10 GHz at the latch inputs with S1 and S2 held just below conduction, and the drawn storage capacitors |
+
+The command bench model converts a 4096-point sine at 2039/4096 of the
+sample rate and −0.1 dBFS once for each mismatch seed and prints the worst
+ENOB. The bench agreement converts each held input on the transistors and in
+the model with that corner's parameters and prints the code difference.
+`make linearity` records the model's DNL and INL from a ramp histogram at
+every corner in doc/linearity.rst.
+
+## 5 Controller
+
+The controller has two benches in Icarus, both run by model/run_logic.sh as
+the command bench logic. The self-checking testbench model/jabsar_model_tb.sv
+runs the model with ideal parameters and checks every code against the ideal
+transfer at the model's own inputs (code centres, both ends, clipping, inputs
+a quarter LSB either side of transitions and a fixed-seed random set) and the
+order of sample, strobe and valid. The reset test model/jabsar_reset_tb.sv
+asserts reset at start and in mid-conversion in both clock phases and counts
+every unknown output bit. tests/rtl/jabsar_sar_tb.sv, the controller's own
+testbench, runs in `make test`.
+
+flow/run_flow.sh takes the controller through the stock OpenROAD flow on
+sky130hd (flow/config.mk, flow/constraint.sdc) with the slow
+(ss, −40 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) libraries, a 5 % derate
+in the SDC, and times the routed design at each corner alone with the flow's
+extracted parasitics. It prints the routing, DRC, antenna and open-net
+violations, the worst setup and hold slack, and the controller's power at
+typical from OpenSTA's default activity.
+
+## 6 Results
 
 The figures below come from one run of `bash .ci/run` in a fresh clone on
 2026-12-23, which calls `signoff run signoff/comparator.toml` and
@@ -156,7 +210,7 @@ and closing order of 2.36 ns at ff, 1.98 V and −40 °C, a reset R_on of 81.4 �
 at ss_cold with res and cap low, and a latch input peak of 1.54 V at fs,
 1.62 V and −40 °C.
 
-## 5 Simulation time
+## 7 Simulation time
 
 The table below gives the CPU time of one run of each bench on the extracted
 core at tt (ss_cold for offset_shift, whose row runs there only), measured
@@ -176,7 +230,7 @@ minutes, of which `signoff run signoff/jabsar.toml` spent 994 s on its rows and
 | preamp | 5 s | 3, 3 in comparator.toml and 3 for the diode fault | 0.8 min |
 | sampler | 1.3 s | 3 | 0.1 min |
 
-## 6 Using the project
+## 8 Using the project
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its
 Verilator co-simulation, Verilator, Icarus Verilog, Yosys with read_slang,
@@ -194,7 +248,7 @@ signoff/pending, signoff/jabsar.toml ends SIGNOFF OPEN.
 | `make test` | the measurement tests, the controller's RTL testbench, lint and synthesis check, and the d_cosim bit-order check |
 | `bash .ci/run` | builds from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test` |
 
-## 7 Open items
+## 9 Open items
 
 signoff/pending lists every row and part that is not met or not built, with
 its reason: the real-number model and its ENOB, its agreement with the
