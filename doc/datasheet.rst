@@ -1,0 +1,445 @@
+==========================================================
+jabsar: 10-bit, 200 kS/s differential SAR ADC for SKY130
+==========================================================
+
+1 Description
+=============
+
+jabsar is a 10-bit, 200 kS/s fully differential successive-approximation ADC
+hard block for SKY130 microcontrollers, built from 1.8 V devices only. It
+converts a differential input of ±1.2 V against a 1.2 V reference with
+bottom-plate sampling onto a binary array of 1024 MIM units on each side,
+and puts out offset binary. A conversion takes 12 cycles of a 2.4 MHz clock.
+
+The comparator cancels its own offset. Two open-loop preamplifiers store
+their output offsets on MIM capacitors and drive a StrongARM latch. Each
+preamplifier is an nfet_01v8_lvt pair loaded by diode-connected pfet_01v8
+devices in parallel with a cross-coupled pfet_01v8 pair of 0.75 times their
+width, so the gain (about 19 dB a stage) is set by a finger count and the
+net load conductance stays positive.
+
+The design has no feedback amplifier and no self-biased block. The bias
+current enters at the ibias pin, so no stability or start-up figure applies.
+
+The main figures are listed below, each at its worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Source
+   * - Resolution, sample rate
+     - 10 bit, 200 kS/s
+     - design
+   * - ENOB, near-Nyquist sine, -0.1 dBFS
+     - 9.92 bit
+     - model, ff_hot
+   * - Code error, eight held inputs
+     - 0 LSB
+     - transistors, every corner
+   * - Comparator offset, 30 mismatch samples
+     - 0.52 mV
+     - extracted core, ss_cold
+   * - Power at 1.8 V, 27 °C, 200 kS/s
+     - 53.4 µW
+     - transistors and flow
+   * - Comparator core area
+     - 2717 µm²
+     - layout
+
+2 Block diagram
+===============
+
+The block diagram below shows one conversion path. The n side mirrors the p
+side and takes the inverted bits.
+
+::
+
+   vinp -[jabsar_sampler p]-- bottom plates -[jabsar_dac p]-- top_p --+
+                                                                       |  +----- jabsar_comparator ------+
+                                                                       +--+ PA1 -Cos1- PA2 -Cos2- latch  +-- comp
+                                                                       |  |  (S1 to vcm)  (S2 to vcm)    |
+   vinn -[jabsar_sampler n]-- bottom plates -[jabsar_dac n]-- top_n --+  +------- ibias mirror ---------+
+               ^ trk                 ^ rst, en, bits           ^ s1 s2 strobe
+               +---------- jabsar_timing <-- sample, strobe <-- jabsar_sar (controller)
+                                                  dac_p, ~dac_p <--+
+
+3 Pins
+======
+
+The pins of the block are listed below with the source impedance that the
+benches drive them through.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 30 42
+
+   * - Pin
+     - Direction
+     - Level
+     - Bench source
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+     - ideal supply
+   * - vref
+     - input
+     - 1.2 V
+     - 1.2 V through 10 Ω, 100 nF to vss at the pin
+   * - vcm
+     - input
+     - 0.8 V
+     - 0.8 V through 100 Ω, 10 nF to vss at the pin
+   * - vinp, vinn
+     - input
+     - 0 V to 1.2 V each, common mode 0.6 V
+     - 1 kΩ each
+   * - ibias
+     - input
+     - 2 µA into the pin
+     - current source from vdd with 10 MΩ in parallel
+   * - clk
+     - input
+     - 2.4 MHz, 50 % duty
+     - 1 ns edges
+   * - rst_n
+     - input
+     - active low
+     - 1 ns edges
+   * - data[9:0], valid
+     - output
+     - vdd logic
+     - 10 fF load each
+
+4 Operation and timing
+======================
+
+The output code of a differential input Vd = vinp - vinn is
+clamp(floor(Vd / LSB) + 512, 0, 1023) with LSB = 2·vref / 1024 = 2.34375 mV.
+The controller works on both clock edges, and a conversion runs as listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0
+     - sample rises and the DAC takes the MSB trial code, data and valid
+       show the previous conversion
+     -
+   * - 1
+     - sample falls, and S1, S2, the top-plate reset and the sampler open
+       in that order
+     -
+   * - 2 to 11
+     - strobe rises and the latch decides
+     - comp is taken as bit 11 - cycle, strobe falls and the next trial is
+       set
+
+The top-plate reset opening defines the sampling instant. comp is 1 when
+v(top_n) is above v(top_p), that is when the input is at or above the trial
+level, and the trial bit is then kept. After reset every output is low and
+every DAC bit is 0, and the first rising edge after reset starts cycle 0.
+Reset may be asserted at any time, and a conversion that it cuts short is
+lost.
+
+The release steps and the gap between the sampler and the bottom-plate
+switches are at least 2 ns at every corner (section 5).
+
+5 Electrical characteristics
+============================
+
+The figures below come from one ``bash .ci/run`` in a fresh clone of commit 2bb27e1 of the
+project on 2026-12-23, which runs ``signoff run signoff/jabsar.toml``, unless
+a row names another run. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
+-40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low).
+The source column says what was simulated: *extracted core* is the drawn
+comparator from its layout, *transistors* is the whole converter with the
+extracted comparator and the DAC, sampler and timing cells from their
+schematics with estimated wire loads, and *model* is the real-number model
+with parameters from block runs at that corner.
+
+5.1 Converter
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source (bench)
+   * - Code error, eight held inputs from 2 % to 98 % of full scale
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ±2 LSB
+     - transistors (converter)
+   * - Code error under mismatch, 5 samples, ten inputs
+     - 0 LSB
+     - 0 LSB
+     -
+     - ±2 LSB
+     - transistors (converter)
+   * - ENOB, 4096 points, 99.56 kHz, -0.1 dBFS, worst of five DAC mismatch
+       seeds
+     - 9.93 bit
+     - 9.94 bit
+     - 9.92 bit
+     - ≥ 9.0 bit (9.5 stretch)
+     - model (model)
+   * - SINAD, same record
+     - 61.56 dB
+     - 61.57 dB
+     - 61.49 dB
+     -
+     - model (model)
+   * - SFDR, same record
+     - 83.4 dB
+     - 81.7 dB
+     - 84.4 dB
+     -
+     - model (model)
+   * - DNL, ramp histogram of 32 hits a code
+     - -0.13 to +0.16 LSB
+     - -0.13 to +0.16 LSB
+     - -0.13 to +0.16 LSB
+     -
+     - model (make linearity)
+   * - INL, end-point fit
+     - -0.11 to +0.14 LSB
+     - -0.11 to +0.12 LSB
+     - -0.15 to +0.16 LSB
+     -
+     - model (make linearity)
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     -
+     - model (make linearity)
+   * - Model code minus transistor code, eight held inputs
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ±1 LSB
+     - model and transistors (agreement)
+   * - Power from vdd, vref, vcm and ibias
+     - 38.2 to 40.9 µW
+     -
+     -
+     - 
+     - transistors (converter)
+   * - Controller power, OpenSTA default activity
+     - 12.5 µW
+     -
+     -
+     -
+     - routed controller (flow)
+   * - Total power
+     - 53.4 µW
+     -
+     -
+     - ≤ 250 µW
+     - sum of the two rows above
+
+The DNL, INL and missing codes come from ``make linearity`` of 2026-12-23
+(doc/linearity.rst), which takes each corner's parameters from its own
+``signoff sim signoff/jabsar.toml model`` run. The power row of the
+specification (≤ 250 µW) is judged by sign-off on the transistor figure
+alone, 40.9 µW at worst, and the controller's share from the flow brings it
+to 53.4 µW.
+
+5.2 Comparator
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source (bench)
+   * - Input offset after storage, 30 mismatch samples
+     - -0.17 to 0.47 mV
+     - -0.20 to 0.52 mV
+     - -0.20 to 0.50 mV
+     - ±1.5 mV
+     - extracted core (offset)
+   * - Input offset with ±0.9 mV on PA1 during storage, 30 samples a sign
+     -
+     - -0.20 to 0.52 mV
+     -
+     - ±1.5 mV
+     - extracted core (offset_shift)
+   * - Input noise, amplifying state (.noise estimate)
+     - 87.9 µV
+     - 77.1 µV
+     - 99.0 µV
+     -
+     - extracted core (model)
+   * - Input noise of a decision (estimate)
+     - 128.2 µV
+     - 112.4 µV
+     - 144.7 µV
+     - ≤ 300 µV
+     - extracted core (model)
+   * - PA1 gain
+     - 19.22 dB
+     - 18.66 dB
+     - 19.23 dB
+     - ≥ 15 dB
+     - extracted core (preamp)
+   * - PA2 gain
+     - 19.30 dB
+     - 18.75 dB
+     - 19.29 dB
+     - ≥ 15 dB
+     - extracted core (preamp)
+   * - Net load conductance, each stage
+     - 9.60 µS
+     - 11.45 µS
+     - 8.65 µS
+     - > 0
+     - extracted core (preamp)
+   * - Resolve time, 0.9 mV after full scale of the other sign
+     - 107.3 ns
+     - 105.1 ns
+     - 108.7 ns
+     - ≤ 200 ns
+     - extracted core (resolve)
+   * - Peak of the latch inputs over a conversion
+     - 1.506 V
+     - 1.539 V
+     - 1.474 V
+     - ≤ 1.98 V
+     - transistors (converter)
+
+ngspice's devices are silent in transient, so the noise is an estimate from
+``.noise``. The amplifying-state figure integrates the output noise at the
+latch inputs from 100 kHz to 10 GHz with S1 and S2 open and refers it to
+the input by the gain at 100 kHz. The noise of a decision counts it twice,
+because the offset storage samples the same noise once more, and adds the
+kT/C of Cos1 and Cos2 referred through the preamplifier gains.
+
+5.3 Sampler, DAC and timing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source (bench)
+   * - Spread of R_on·C over 0 V to 1.2 V, worst bit
+     - 0.18 ns
+     - 0.99 ns
+     - 0.10 ns
+     - ≤ 1.5 ns
+     - schematic (sampler)
+   * - Top-plate reset R_on at vcm
+     - 15.8 Ω
+     - 81.4 Ω
+     - 11.2 Ω
+     - ≤ 100 Ω
+     - schematic (reset)
+   * - Shortest release step
+     - 4.34 ns
+     - 6.96 ns
+     - 3.23 ns
+     - ≥ 2 ns
+     - schematic (timing)
+   * - Sampler to bottom-plate switch gap
+     - 3.68 ns
+     - 4.71 ns
+     - 3.10 ns
+     - ≥ 2 ns
+     - schematic (timing)
+   * - Top-plate capacitance outside the array, each side
+     - 363 fF
+     - 370 fF
+     - 370 fF
+     -
+     - schematic DAC, extracted core (model)
+
+5.4 Controller
+--------------
+
+The controller is taken through the stock OpenROAD flow on sky130hd by
+flow/run_flow.sh (the flow bench), with the ss -40 °C 1.60 V and ff -40 °C
+1.95 V libraries and a 5 % derate, and timed at each corner alone on its
+extracted parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Parameter
+     - Value
+     - Limit
+   * - Routing, DRC, antenna and open-net violations
+     - 0
+     - 0
+   * - Worst setup slack (slow corner)
+     - 15.8 ns
+     - ≥ 0
+   * - Worst hold slack (fast corner)
+     - 0.172 ns
+     - ≥ 0
+   * - Cells, including 67 well taps
+     - 269
+     -
+   * - Cell area
+     - 2322 µm²
+     -
+   * - Failed checks of the self-checking testbench around the model
+     - 0 of 249 555
+     - 0
+   * - Unknown output bits after reset, Icarus
+     - 0
+     - 0
+
+6 Curves
+========
+
+The curves below are drawn by doc/plot_datasheet.py (``make datasheet-plots``
+of 2026-12-23) from the model's runs at tt of ``make linearity`` and from
+``signoff sim signoff/jabsar.toml preamp`` and ``resolve`` at tt on the extracted
+core.
+
+.. figure:: datasheet_spectrum.png
+
+   Output spectrum of the model at tt, worst DAC mismatch seed.
+
+.. figure:: datasheet_linearity.png
+
+   DNL and INL of the model at tt.
+
+.. figure:: datasheet_preamp_step.png
+
+   Step response of both preamplifiers to a 0.5 mV input step after offset
+   storage. PA2 settles within about 80 ns of the step.
+
+.. figure:: datasheet_recovery.png
+
+   Recovery of the comparator from a -1.2 V decision to a +0.9 mV input, on
+   the first run of the resolve bench (a 400 ns interval).
+
+.. figure:: jabsar_comparator_layout.png
+
+   Comparator core layout, 44.92 µm × 60.49 µm.

@@ -146,16 +146,18 @@ typical from OpenSTA's default activity.
 
 ## 6 Results
 
-The figures below come from one run of `bash .ci/run` in a fresh clone on
-2026-12-23, which calls `signoff run signoff/comparator.toml` and
-`signoff run signoff/jabsar.toml`, and are read from the runs' per-corner values
-(spec/values.csv). The comparator core is simulated from its extracted layout
-in every bench that contains it, and the DAC, sampler and timing cells from
-their schematics with estimated wire loads. The schematic figures of the
-comparator rows come from `signoff sim signoff/jabsar.toml BENCH --corner C
---schematic` runs of the same benches on the same day (offset with
-`--samples 30`). Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C,
-res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low).
+The figures below come from one run of `bash .ci/run` in a fresh clone of
+commit 2bb27e1 on 2026-12-23 with an empty HOME, which calls
+`signoff run signoff/comparator.toml` and `signoff run signoff/jabsar.toml`.
+Both ended SIGNOFF PASS. The figures are read from the runs' per-corner values
+(spec/values.csv) and, for the model's own parameters, from the model bench's
+log. The comparator core is simulated from its extracted layout in every bench
+that contains it, and the DAC, sampler and timing cells from their schematics
+with estimated wire loads. The schematic figures of the comparator rows come
+from `signoff sim signoff/jabsar.toml BENCH --corner C --schematic` runs of the
+same benches (offset with `--samples 30`). Corners are tt (1.8 V, 27 °C),
+ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C,
+res and cap low). doc/datasheet.rst gives the same figures as a datasheet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -170,24 +172,41 @@ res and cap high) and ff_hot (ff, 1.98 V, 85 °C, res and cap low).
 | core_preamp1_gain (comparator.toml) | ≥ 15 dB | 19.22 dB | 18.66 dB | 19.23 dB | preamp | extracted core alone |
 | resolve_time | ≤ 200 ns | 107.3 ns | 105.1 ns | 108.7 ns | resolve | extracted core |
 | | | 77.2 ns | 77.6 ns | 78.6 ns | resolve | schematic |
+| comparator_noise (estimate) | ≤ 300 µV | 128.2 µV | 112.4 µV | 144.7 µV | model | extracted core |
 | conversion_typical, conversion (eight inputs) | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | converter | transistors |
 | conversion_mismatch, 5 samples, 10 inputs | ±2 LSB | 0 LSB | 0 LSB | | converter | transistors |
 | latch_input_peak | ≤ 1.98 V | 1.506 V | 1.539 V | 1.474 V | converter | transistors |
 | power | ≤ 250 µW | 38.2 to 40.9 µW | | | converter | transistors |
+| enob, worst of five DAC mismatch seeds | ≥ 9.0 bit | 9.93 bit | 9.94 bit | 9.92 bit | model | model |
+| enob_stretch | ≥ 9.5 bit | 9.93 bit | 9.94 bit | 9.92 bit | model | model |
+| model_agreement, eight inputs | ±1 LSB | 0 LSB | 0 LSB | 0 LSB | agreement | model and transistors |
+| logic_bench | 0 | 0 failures of 249 555 checks | | | logic | model in Icarus |
+| logic_reset | 0 | 0 unknown output bits | | | logic | controller in Icarus |
+| flow_violations | 0 | 0 | | | flow | routed controller |
+| flow_setup_slack, flow_hold_slack | ≥ 0 | 15.835 ns, 0.172 ns | | | flow | routed controller |
 | sampler_tau_spread | ≤ 1.5 ns | 0.18 ns | 0.99 ns | 0.10 ns | sampler | schematic |
 | reset_ron | ≤ 100 Ω | 15.8 Ω | 81.4 Ω | 11.2 Ω | reset | schematic |
 | release_step | ≥ 2 ns | 4.34 ns | 6.96 ns | 3.23 ns | timing | schematic |
 | closing_order | ≥ 2 ns | 3.68 ns | 4.71 ns | 3.10 ns | timing | schematic |
-| enob, enob_stretch, model_agreement | | | | | model, agreement | not built |
-| logic_bench, logic_reset, flow rows | | | | | logic, flow | not built |
 
 "Transistors" means the whole converter with the extracted comparator core.
-The power row is judged at tt only, and the controller's own power is not
-counted yet, because it comes from the flow's power report. The eight held
-inputs convert to their ideal codes (20, 160, 301, 441, 582, 722, 863 and
-1003) at all three corners, each from the reset state, and the ten inputs of
-conversion_mismatch (the held inputs and codes 511 and 512) convert to their
-ideal codes in all five samples at tt and ss_cold.
+The eight held inputs convert to their ideal codes (20, 160, 301, 441, 582,
+722, 863 and 1003) at all three corners, each from the reset state, on the
+transistors and in the model alike. The ten inputs of conversion_mismatch
+(the held inputs and codes 511 and 512) convert to their ideal codes in all
+five samples at tt and ss_cold. The power row is judged at tt on the
+transistors. The flow puts the controller at 12.5 µW at typical with
+OpenSTA's default activity, which brings the block to 53.4 µW at most. The
+flow rows are timed with the ss −40 °C 1.60 V library (setup) and the ff
+−40 °C 1.95 V library (hold). The logic rows are judged at tt only, because
+a logic simulation has no analog corner.
+
+The model's parameters at tt, ss_cold and ff_hot were: comparator offset
+0.138, 0.108 and 0.137 mV, amplifying-state noise 87.9, 77.1 and 99.0 µV,
+top-plate capacitance outside the array 363, 370 and 370 fF a side, and a
+largest sampler τ of 0.41, 1.07 and 0.29 ns. `make linearity` (doc/linearity.rst,
+2026-12-23) read a DNL within −0.13 and +0.16 LSB, an INL within −0.15 and
++0.16 LSB and no missing code at every corner.
 
 A mismatch sample of the extracted core is not the same draw as the sample
 of that number on the schematic, because extraction renumbers the devices and
@@ -195,12 +214,15 @@ the draws fall on other fingers. Over the 30 samples the extracted offsets
 average 0.03 to 0.05 mV above the schematic's at each corner, and their worst
 case is 0.52 mV against 0.36 mV.
 
-Both planted faults were caught in that run. With the diode loads drawn and
-listed with four fingers a side (tests/faults/preamp_diode_short.patch),
-preamp1_conductance read −1000 µS (a latched stage) at tt and −8.8 µS or less
-at the other corners. With the in2p route taken along the S2 control line
-(tests/faults/in2p_along_s2.patch), which passes DRC and LVS,
-comparator_offset_shift read 2.75 mV or more in all 60 runs.
+All four planted faults were caught in that run. The table below gives each
+with the row that failed.
+
+| Fault | Slip | Row and figure |
+|---|---|---|
+| tests/faults/preamp_diode_short.patch | diode loads drawn and listed with four fingers a side | preamp1_conductance −1000 µS (a latched stage) at tt, −8.8 µS or less elsewhere |
+| tests/faults/in2p_along_s2.patch | in2p routed along the S2 control line, DRC and LVS clean | comparator_offset_shift 2.75 mV or more in all 60 runs |
+| tests/faults/dac_bit8_units.patch | bit 8's capacitor line copied from bit 7 with 128 units | enob 2.52 bits at every corner, through the DAC block run |
+| tests/faults/trial_bit_kept.patch | the controller keeps a trial bit when comp is 0 | logic_bench 3337 failures |
 
 `make crossings` runs each block's bench at seven crossings of the supply,
 temperature and passive ranges, outside CI, and writes doc/crossings.rst. In
@@ -208,36 +230,40 @@ its run of 2026-12-23 every row was met. The closest figures were a resolve
 time of 118.7 ns at ss, 1.62 V and 85 °C, a shortest release step of 2.66 ns
 and closing order of 2.36 ns at ff, 1.98 V and −40 °C, a reset R_on of 81.4 Ω
 at ss_cold with res and cap low, and a latch input peak of 1.54 V at fs,
-1.62 V and −40 °C.
+1.62 V and −40 °C. The model and flow benches were not part of that run.
 
 ## 7 Simulation time
 
-The table below gives the CPU time of one run of each bench on the extracted
-core at tt (ss_cold for offset_shift, whose row runs there only), measured
-with `/usr/bin/time` around `signoff sim`, the eight runs side by side on this
-8-core machine. The CI run above took 22 min 32 s of wall time and 152 CPU
-minutes, of which `signoff run signoff/jabsar.toml` spent 994 s on its rows and
-335 s on the two planted faults.
+The table below gives the CPU time of one run of each bench at tt (ss_cold
+for offset_shift, whose row runs there only), measured with `/usr/bin/time`
+around `signoff sim`, with other runs side by side on this 8-core machine.
+The CI run above took 28 min 53 s of wall time and 167 CPU minutes, of which
+`signoff run signoff/jabsar.toml` spent 1065 s on its rows and 646 s on the
+four planted faults.
 
 | Bench | One run | Runs in a whole sign-off | CPU total, scaled from that run |
 |---|---|---|---|
 | converter | 27 s | 124 | 56 min |
+| agreement | 57 s (block runs, one conversion and the model) | 24 | 23 min |
 | offset | 22 s a sample | 90 | 33 min |
 | offset_shift | 21 s a sample | 60, and 60 for the in2p fault | 43 min |
+| model | 75 s (block runs, five DAC seeds, five 4096-point records) | 3, and 3 for the DAC fault | 7.5 min |
 | resolve | 101 s | 3 | 5 min |
+| flow | 93 s | 1 | 1.6 min |
 | timing | 33 s | 3 | 1.6 min |
 | reset | 9 s | 3 | 0.5 min |
 | preamp | 5 s | 3, 3 in comparator.toml and 3 for the diode fault | 0.8 min |
+| logic | 3 s | 1, and 1 for the controller fault | 0.1 min |
 | sampler | 1.3 s | 3 | 0.1 min |
 
 ## 8 Using the project
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its
 Verilator co-simulation, Verilator, Icarus Verilog, Yosys with read_slang,
-Magic, Netgen and KLayout, Python 3 with pytest, and `signoff`, the project's
-sign-off tool. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
-off. signoff/comparator.toml ends SIGNOFF PASS. While rows stand in
-signoff/pending, signoff/jabsar.toml ends SIGNOFF OPEN.
+Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with pytest, numpy and matplotlib, and `signoff`, the
+project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF
+PASS is signed off, and both configurations in signoff/ end so.
 
 | Command | What it does |
 |---|---|
@@ -245,13 +271,18 @@ signoff/pending, signoff/jabsar.toml ends SIGNOFF OPEN.
 | `make layout` | draws the comparator core into build/layout/jabsar_comparator.gds |
 | `make layout-plot` | renders the layout into doc/jabsar_comparator_layout.png |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst (about 12 minutes on 8 cores) |
-| `make test` | the measurement tests, the controller's RTL testbench, lint and synthesis check, and the d_cosim bit-order check |
+| `make linearity` | runs the model bench at every corner and a ramp histogram of the model, and writes doc/linearity.rst (about 3 minutes) |
+| `make datasheet-plots` | redraws the datasheet's curves from fresh runs into doc/datasheet_*.png |
+| `make test` | the measurement tests, the controller's RTL testbench, lint of the controller and the model, the synthesis check, and the d_cosim bit-order check |
 | `bash .ci/run` | builds from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test` |
 
 ## 9 Open items
 
-signoff/pending lists every row and part that is not met or not built, with
-its reason: the real-number model and its ENOB, its agreement with the
-transistors, the logic bench and reset test, the controller's flow, the
-planted faults of the model and the controller, and the comparator noise
-estimate.
+signoff/pending is empty: every row of the specification is built and met.
+Three checks of the routed controller lie outside the flow bench and were
+not made in full. The flow's KLayout deck checks the metal layers only, so
+the rule npc.2 near the one conb_1 cell is not checked. A single check of the
+flow's final GDS in Magic's full rules, run by hand, reported 68 licon.8a
+errors at the top level, which were not examined. The flow's `make lvs` fails
+as installed and was not used. The split-capacitor DAC that the specification
+names for later is not begun.
