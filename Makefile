@@ -9,27 +9,34 @@ LIBRARY    := $(BUILD)/jabsar_sar.so
 RTL_BENCH  := tests/rtl/jabsar_sar_tb.sv
 COSIM_DECK := tests/cosim/jabsar_sar_cosim.sp
 
-.PHONY: all cosim layout layout-plot convert crossings linearity datasheet-plots test test-python \
+.PHONY: all cosim layout layout-plot convert convert-split crossings linearity datasheet-plots test test-python \
         test-rtl test-cosim clean
 
 all: cosim layout
 
 # ------------------------------------------------------------------------
-# Main job: the eight held inputs on transistors at typical
+# Main job: the eight held inputs on transistors at typical, either DAC
 # ------------------------------------------------------------------------
 
 convert: cosim
 	signoff sim signoff/jabsar.toml converter --corner tt
 
+convert-split: cosim layout
+	signoff sim signoff/jabsar_split.toml converter --corner tt
+
 # Each block's shortest bench at the crossings of the supply, temperature
-# and passive ranges, outside CI. Writes doc/crossings.rst, failures too.
+# and passive ranges, outside CI, for both DAC variants. Writes
+# doc/crossings.rst and doc/crossings_split.rst, failures too.
 crossings: cosim layout
-	crossings/run_crossings.sh
+	crossings/run_crossings.sh crossings/crossings.toml doc/crossings.rst
+	crossings/run_crossings.sh crossings/crossings_split.toml doc/crossings_split.rst va_leak
 
 # The model's DNL, INL and spectrum at every corner, from block runs at
-# that corner, outside CI. Writes doc/linearity.rst, failures too.
+# that corner, outside CI, for both DAC variants. Writes doc/linearity.rst
+# and doc/linearity_split.rst, failures too.
 linearity: cosim layout
 	python3 model/record_linearity.py
+	python3 model/record_linearity.py signoff/jabsar_split.toml doc/linearity_split.rst build/linearity_split
 
 # ------------------------------------------------------------------------
 # Datasheet curves
@@ -69,25 +76,36 @@ $(LIBRARY): $(RTL_COSIM) $(RTL)
 	mv "$$library" $@
 
 # ------------------------------------------------------------------------
-# Comparator core layout
+# Comparator core and split array layouts
 # ------------------------------------------------------------------------
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := $(BUILD)/layout/jabsar_comparator.gds
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT      := $(BUILD)/layout/jabsar_comparator.gds
+SPLIT_ARRAY := $(BUILD)/layout/jabsar_split_array.gds
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(SPLIT_ARRAY)
 
+# Both layouts share build/layout, so each rule removes only its own files.
 $(LAYOUT): layout/jabsar_comparator.tcl
-	rm -rf $(BUILD)/layout
+	rm -f $@ $(BUILD)/layout/magic.log
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath layout/jabsar_comparator.tcl) > magic.log 2>&1 < /dev/null
 	@test -s $@ || { cat $(BUILD)/layout/magic.log; exit 1; }
 
-# The plot is committed, so it is remade by hand after a layout change.
-layout-plot: $(LAYOUT)
+$(SPLIT_ARRAY): layout/jabsar_split_array.tcl
+	rm -f $@ $(BUILD)/layout/jabsar_split_array.log
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/jabsar_split_array.tcl) > jabsar_split_array.log 2>&1 < /dev/null
+	@test -s $@ || { cat $(BUILD)/layout/jabsar_split_array.log; exit 1; }
+
+# The plots are committed, so they are remade by hand after a layout change.
+layout-plot: $(LAYOUT) $(SPLIT_ARRAY)
 	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT) \
 	    -rd png=doc/jabsar_comparator_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(SPLIT_ARRAY) \
+	    -rd png=doc/jabsar_split_array_layout.png
 
 # ------------------------------------------------------------------------
 # Tests

@@ -11,7 +11,10 @@ source that the block draws on: vdd (which also feeds the ibias source),
 vref and vcm. Each source counts with the magnitude of its average power,
 because a buffer that sinks the block's current burns that power too.
 The peak of the latch inputs (the Cos2 top plates) is read over the whole
-run.
+run. With --va, for the split DAC, the lowest and highest levels of both
+sub-array top plates (va) are read from the fall of sample, when the va
+resets open, to the end of the conversion. Outside that window va is being
+reset and holds no charge that counts.
 """
 
 import math
@@ -23,6 +26,7 @@ FULL_SCALE_CODES = 1 << BITS
 READ_DELAY = 50e-9
 
 LATCH_INPUTS = ("v(xadc.xcomparator.latp)", "v(xadc.xcomparator.latn)")
+SUB_ARRAY_TOPS = ("v(xadc.va_p)", "v(xadc.va_n)")
 
 REQUIRED = ["time", "v(vdd)", "v(vref_src)", "v(vcm_src)", "i(vdd)", "i(vref)",
             "i(vcm)", "v(par_vd)", "v(par_vref)", "v(sample)", "v(valid)"] + \
@@ -33,13 +37,13 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, required=REQUIRED):
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
         raise MeasureError("%s is empty" % path)
     header = lines[0]
-    missing = [name for name in REQUIRED if name not in header]
+    missing = [name for name in required if name not in header]
     if missing:
         raise MeasureError("%s lacks columns %s" % (path, " ".join(missing)))
     columns = {name: [] for name in header}
@@ -69,6 +73,11 @@ def rising_edges(time, signal, threshold):
     return edges
 
 
+def falling_edges(time, signal, threshold):
+    inverted = [-value for value in signal]
+    return rising_edges(time, inverted, -threshold)
+
+
 def value_at(time, signal, when):
     for index in range(1, len(time)):
         if time[index] >= when:
@@ -93,7 +102,7 @@ def ideal_code(vd, vref):
     return min(max(math.floor(vd / lsb) + FULL_SCALE_CODES // 2, 0), FULL_SCALE_CODES - 1)
 
 
-def measure(columns):
+def measure(columns, sub_array=False):
     time = columns["time"]
     threshold = 0.5 * columns["v(vdd)"][0]
 
@@ -125,7 +134,7 @@ def measure(columns):
         delivered = [-v * i for v, i in zip(columns[volts], columns[amps])]
         power[name] = average(time, delivered, start, stop)
 
-    return {
+    figures = {
         "code": code,
         "ideal_code": ideal,
         "code_error_lsb": code - ideal,
@@ -136,12 +145,29 @@ def measure(columns):
         "conversion_ns": 1e9 * (stop - start),
         "latch_input_peak_v": max(max(columns[name]) for name in LATCH_INPUTS),
     }
+    if sub_array:
+        releases = [edge for edge in falling_edges(time, columns["v(sample)"], threshold)
+                    if start < edge < stop]
+        if not releases:
+            raise MeasureError("sample never falls inside the conversion")
+        window = [index for index, when in enumerate(time) if releases[0] <= when <= stop]
+        levels = [columns[name][index] for name in SUB_ARRAY_TOPS for index in window]
+        figures["va_min_v"] = min(levels)
+        figures["va_max_v"] = max(levels)
+    return figures
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "converter.dat")
+    arguments = argv[1:]
+    sub_array = "--va" in arguments
+    arguments = [word for word in arguments if word != "--va"]
+    if len(arguments) > 1:
+        print("usage: converter_post.py [--va] [converter.dat]", file=sys.stderr)
+        return 2
+    path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "converter.dat")
+    required = REQUIRED + list(SUB_ARRAY_TOPS) if sub_array else REQUIRED
     try:
-        figures = measure(read_table(path))
+        figures = measure(read_table(path, required), sub_array)
     except (OSError, MeasureError) as error:
         print("converter_post: %s" % error, file=sys.stderr)
         return 1

@@ -5,16 +5,19 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-config=crossings/crossings.toml
-out=build/crossings
+# run_crossings.sh CONFIG DOC [BENCH ...], the benches beyond the common ones
+config=${1:?usage: run_crossings.sh CONFIG DOC [BENCH ...]}
+doc=${2:?usage: run_crossings.sh CONFIG DOC [BENCH ...]}
+shift 2
+out=build/crossings/$(basename "$config" .toml)
 
-# crossings from this file's own corners, held inputs from the row conversion
+# crossings from corners.toml, held inputs from the row conversion
 corners=$(python3 -c 'import sys, tomllib
-print(" ".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' "$config") || exit 1
+print(" ".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' crossings/corners.toml) || exit 1
 held=$(python3 -c 'import sys; sys.path.insert(0, "crossings"); import tabulate
 row = [s for s in tabulate.read_entries(sys.argv[1], "spec") if s["name"] == "conversion"][0]
 print(",".join(str(v) for v in row["at"]["vd"]))' "$config") || exit 1
-benches="preamp resolve sampler reset timing"
+benches="preamp resolve sampler reset timing $*"
 
 rm -rf "$out"
 for corner in $corners; do
@@ -33,4 +36,4 @@ for corner in $corners; do
     wait
 done
 
-python3 crossings/tabulate.py "$config" "$out" doc/crossings.rst $corners -- $benches offset converter
+python3 crossings/tabulate.py "$config" "$out" "$doc" $corners -- $benches offset converter

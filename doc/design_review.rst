@@ -162,3 +162,66 @@ the fix carried into the design and the test or run that covers it.
        fingers as drawn.
      - preamp rows on the extracted core (19.22 dB at tt against 19.23 dB
        on the schematic), LVS of the comparator core
+
+2 Split DAC and single-shot plan
+================================
+
+The plan of the split-capacitor DAC and of the single-shot mode was
+reviewed in the same way before either was designed, and the plan was
+fixed before design work. The table below gives each case with its fix
+and what covers it. The single-shot mode is not built yet, so its two
+findings are carried in its plan only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The sub-array sampled the input. For the input of code 1003 at
+       ff_hot every p sub-array plate stepped from 1.176 V to vss at
+       release, so va_p fell to -0.33 V until the bit-4 trial, the off va
+       reset passed about 0.1 µA and the code read about 1.7 LSB low. On
+       the n side va reached 1.93 V.
+     - serious
+     - Only the main array samples. The sub-array holds its bit-0 level
+       while sampling (p at vss, n at vref), va resets to that level (nfet
+       to vss, pfet to vref, standard threshold, L = 0.5 µm), and the
+       bridge is C + C_va/31 against 31 sub-array units.
+     - va_low and va_high on the eight held inputs at every corner,
+       va_reset_leak at ff_hot, conversion at every corner,
+       conversion_boundary at tt and ss_cold
+   * - 18
+     - Idle current in single-shot mode left out the controller, whose
+       clock still drives about 40 flops (about 4.5 µW at 2.4 MHz).
+     - serious
+     - The controller gates its own clock while idle, and the idle row
+       counts the flow's idle power.
+     - not built yet
+   * - 19
+     - Repeating every locked row for the variant, with its own rows,
+       doubles the CPU time of CI to near 60 minutes against the 30-minute
+       aim.
+     - serious
+     - Cheaper benches without dropping a row, corner, sample or input,
+       and the CPU time of each configuration recorded.
+     - the converter's longest time step raised from 2 ns to 10 ns, which
+       left the residues of a conversion unchanged to 1 µV; per-bench CPU
+       time and the whole CI time in the README
+   * - 20
+     - With 2 µm units at cap low the top plate is 0.24 pF, the
+       attenuation 0.81 and the top reset's injection mismatch 0.37 mV, so
+       the offset budget reached 1.54 mV against ±1.5 mV.
+     - serious
+     - 2.5 µm × 2.5 µm units (0.38 pF at cap low).
+     - comparator_offset on the split array's fixture at every corner
+   * - 21
+     - Back-to-back single-shot conversions take 14 cycles, not 13,
+       because a start held high is first seen at the edge after valid.
+     - minor
+     - 14 cycles (171 kS/s) quoted for back-to-back conversions.
+     - not built yet

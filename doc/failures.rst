@@ -126,3 +126,55 @@ within 10 mV of vcm while the gain at 20 kHz stays within 2 % of that at
 which starts at 100 kHz. The levels found were 0.2 V above vcm at tt,
 0.45 V at ss_cold and 0.05 V at ff_hot. A corner where no level serves
 fails the bench.
+
+4 Split DAC
+===========
+
+4.1 Floating bottom plates dragged va below vss
+-----------------------------------------------
+
+The first split DAC cell used minimum switches on every bit, an nfet of
+0.42/0.15 and an lvt pfet of 0.42/0.35. When a sub-array bit fell and the
+next rose at the same clock edge, the nfet pulled its plate down within a
+nanosecond while the rising plate still floated in the break-before-make
+gap. A floating plate no longer holds va, so the falling bit moved va by
+up to twice its weight and dragged the floating plate with it. The
+converter bench at tt (``signoff sim signoff/jabsar_split.toml converter
+--corner tt --at vd=0.165234``) read the rising plate at -0.64 V and va_n at
+-0.075 V for a few nanoseconds after the bit-4 decision, where the review
+had asked that va stay inside the rails so that the off va reset keeps its
+charge.
+
+Fix: every switch of the split DAC cell is an nfet of 0.42/1 and an lvt
+pfet of 1/0.35, so a falling plate moves no faster than a rising one. In
+the same exchange the floating plates now stay within 0.05 V of vss and va
+no longer undershoots its final level. The rows va_low and va_high hold va
+within 0.15 V beyond its reset level from release to the end of every
+conversion.
+
+4.2 Main-array weights moved by top-plate wiring
+------------------------------------------------
+
+The first drawn split array was held only to its sub-array weights, and
+passed. The converter on it (``signoff sim signoff/jabsar_split.toml
+converter --corner tt``) then converted two held inputs at code centres one
+code low (159 for 160 and 440 for 441), and the model bench read 9.34 bits
+at tt with no systematic loss expected. The top plates at each strobe showed
+a constant residue error of -0.92 mV, about half an LSB at the comparator.
+The cause was wiring capacitance between top and the main bottom-plate
+lines, about 1 fF a unit against 14 fF, that was not the same per unit for
+every bit. The top exit crossed the six main bit buses once each, which
+charged the single units of bit 5 and the terminating unit as much as a
+whole column of bit 9, and the top link ran beside the top row only. On the
+extracted array bit 9 weighed 511.30 LSB and bit 5 32.08 LSB, where one LSB
+is the main array's weight over 1024.
+
+Fix: every main column carries its top strap over the full height of the
+array, top risers sit in every gap between facing top plates and join below
+the array where no bottom line passes, the exit leaves beyond the ends of
+the buses, and vss shields separate the bridge from the main array. The
+coupling is now 1.054 to 1.073 fF on every unit, bit 9 weighs 511.99 LSB and
+the worst main weight error is 0.03 LSB at every corner. The bench of the
+array (benches/split_array.sp) prints the main weight error as well, and
+the row main_weight_error holds it to a quarter LSB. The bridge was resized
+afterwards for the new wiring.

@@ -31,6 +31,7 @@ module jabsar_model (
   localparam bit  N           = 1'b1;
   localparam int  UNITS       = 11;
   localparam int  TERMINATING = 10;
+  localparam int  MSB         = 9;
   localparam int  MAX_POINTS  = 32;
   localparam real UNIT_CAP    = 9.25e-15;
   localparam real BOLTZMANN   = 1.380649e-23;
@@ -42,6 +43,7 @@ module jabsar_model (
 
   // Units 0 to 9 are bits 0 to 9, and unit 10 is the terminating unit.
   real temp_k;
+  bit  sampled  [UNITS];
   real cap      [2][UNITS];
   real cpar     [2];
   int  ron_points;
@@ -112,6 +114,7 @@ module jabsar_model (
       cap[side][TERMINATING] = UNIT_CAP;
     end
     for (int unit = 0; unit < UNITS; unit++) begin
+      sampled[unit]    = 1'b1;
       tau_points[unit] = 2;
       tau[unit][0]     = 0.0;
       tau[unit][1]     = 0.0;
@@ -199,7 +202,7 @@ module jabsar_model (
 
   // File order is bits 9 to 0, then the terminating unit.
   function automatic int unit_of_field(input int position);
-    return position == TERMINATING ? TERMINATING : 9 - position;
+    return position == TERMINATING ? TERMINATING : MSB - position;
   endfunction
 
   // tau_0 to tau_9 and tau_t, else -1
@@ -237,6 +240,14 @@ module jabsar_model (
       expect_count(name, UNITS);
       foreach (values[index])
         cap[name == "cap_n"][unit_of_field(index)] = values[index];
+    end else if (name == "sampled") begin
+      expect_count(name, UNITS);
+      foreach (values[index]) begin
+        if (values[index] != 0.0 && values[index] != 1.0)
+          $fatal(1, "jabsar_model: %s line %0d: a sampled flag is 0 or 1, not %g",
+                 params_file, params_line, values[index]);
+        sampled[unit_of_field(index)] = values[index] == 1.0;
+      end
     end else if (name == "cpar_p" || name == "cpar_n") begin
       expect_count(name, 1);
       cpar[name == "cpar_n"] = values[0];
@@ -314,7 +325,13 @@ module jabsar_model (
     for (int point = 1; point < ron_points; point++)
       if (ron_volts[point] <= ron_volts[point - 1])
         $fatal(1, "jabsar_model: ron_volts must ascend");
+    if (!sampled[MSB] || !sampled[TERMINATING])
+      $fatal(1, "jabsar_model: bit 9 and the terminating unit must be sampled");
+
+    // An unsampled unit has no sampler gate, so its tau table is not read.
     for (int unit = 0; unit < UNITS; unit++) begin
+      if (!sampled[unit])
+        continue;
       if (tau_points[unit] != ron_points)
         $fatal(1, "jabsar_model: a tau table of unit %0d has %0d points, ron_volts %0d",
                unit, tau_points[unit], ron_points);
@@ -414,9 +431,14 @@ module jabsar_model (
       fraction = (volts - ron_volts[point]) / (ron_volts[point + 1] - ron_volts[point]);
     end
 
+    // An unsampled unit sits on its switch at the side's bit-0 level.
     for (int unit = 0; unit < UNITS; unit++) begin
-      tau_now = tau[unit][point] + fraction * (tau[unit][point + 1] - tau[unit][point]);
-      held[side][unit] = volts - tau_now * slope[side];
+      if (sampled[unit]) begin
+        tau_now = tau[unit][point] + fraction * (tau[unit][point + 1] - tau[unit][point]);
+        held[side][unit] = volts - tau_now * slope[side];
+      end else begin
+        held[side][unit] = side == P ? vss : vref;
+      end
     end
   endtask
 

@@ -3,8 +3,12 @@
 # record_linearity.py  model DNL, INL and spectrum at every corner
 # ------------------------------------------------------------------------
 """Runs the model bench at each corner through signoff, then a ramp
-histogram of the model with the worst seed's parameters, and writes
-doc/linearity.rst. A corner that fails is written down as failed."""
+histogram of the model with the worst seed's parameters, and writes the
+report, doc/linearity.rst for signoff/jabsar.toml by default. A corner that
+fails is written down as failed.
+
+    record_linearity.py [CONFIG REPORT OUT]
+"""
 
 import os
 import re
@@ -18,10 +22,8 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import enob  # noqa: E402
 import linearity  # noqa: E402
 
-CONFIG = "signoff/jabsar.toml"
 LIMITS = "signoff/jabsar.limits.toml"
-OUT = os.path.join(ROOT, "build", "linearity")
-REPORT = os.path.join(ROOT, "doc", "linearity.rst")
+DEFAULTS = ("signoff/jabsar.toml", "doc/linearity.rst", "build/linearity")
 HITS_PER_CODE = 32
 NOISE_SEED = 1
 
@@ -31,19 +33,19 @@ def corners():
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
-def model_runs(names):
+def model_runs(config, out, names):
     runs = {}
     for corner in names:
-        log = open(os.path.join(OUT, corner + ".log"), "w")
+        log = open(os.path.join(out, corner + ".log"), "w")
         runs[corner] = subprocess.Popen(
-            ["signoff", "sim", CONFIG, "model", "--corner", corner,
-             "--out", os.path.join(OUT, corner)],
+            ["signoff", "sim", config, "model", "--corner", corner,
+             "--out", os.path.join(out, corner)],
             cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     return {corner: process.wait() for corner, process in runs.items()}
 
 
-def read_run(corner):
-    folder = os.path.join(OUT, corner, "spec", "model", corner)
+def read_run(out, corner):
+    folder = os.path.join(out, corner, "spec", "model", corner)
     with open(os.path.join(folder, "command.log")) as handle:
         text = handle.read()
     seed = re.search(r"^worst_seed = (\d+)$", text, re.M)
@@ -56,26 +58,31 @@ def read_run(corner):
     return seed, float(value.group(1)), params, codes
 
 
-def ramp(program, corner, params):
-    codes = os.path.join(OUT, corner + ".ramp.codes")
+def ramp(program, out, corner, params):
+    codes = os.path.join(out, corner + ".ramp.codes")
     result = subprocess.run(["vvp", "-n", program, "+params=" + params,
                              "+seed=%d" % NOISE_SEED, "+hits=%d" % HITS_PER_CODE,
                              "+codes=" + codes],
-                            cwd=OUT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            cwd=out, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             universal_newlines=True)
     if result.returncode != 0:
         raise RuntimeError("ramp run failed: %s" % result.stdout.strip()[-300:])
     figures = linearity.linearity_from_codes(enob.read_codes(codes))
-    linearity.write_csv(os.path.join(OUT, corner + ".linearity.csv"), figures)
+    linearity.write_csv(os.path.join(out, corner + ".linearity.csv"), figures)
     return figures
 
 
-def main():
-    os.makedirs(OUT, exist_ok=True)
+def main(argv):
+    if len(argv) not in (1, 4):
+        print("usage: record_linearity.py [CONFIG REPORT OUT]", file=sys.stderr)
+        return 2
+    config, report, out = argv[1:] if len(argv) == 4 else DEFAULTS
+    out = os.path.join(ROOT, out)
+    os.makedirs(out, exist_ok=True)
     names = corners()
-    status = model_runs(names)
+    status = model_runs(config, out, names)
 
-    program = os.path.join(OUT, "ramp.vvp")
+    program = os.path.join(out, "ramp.vvp")
     subprocess.run(["iverilog", "-g2012", "-grelative-include", "-Wno-timescale", "-o", program,
                     os.path.join(ROOT, "model", "jabsar_model_ramp_tb.sv"),
                     os.path.join(ROOT, "model", "jabsar_model.sv"),
@@ -87,9 +94,9 @@ def main():
         try:
             if status[corner] != 0:
                 raise RuntimeError("signoff sim exited with %d" % status[corner])
-            seed, bits, params, codes = read_run(corner)
+            seed, bits, params, codes = read_run(out, corner)
             spectrum = enob.enob_from_codes(enob.read_codes(codes, enob.SAMPLES))
-            figures = ramp(program, corner, params)
+            figures = ramp(program, out, corner, params)
             rows.append([corner, "%d" % seed, "%.2f" % bits, "%.1f" % spectrum["sfdr_db"],
                          "%+.2f" % figures["dnl_min_lsb"], "%+.2f" % figures["dnl_max_lsb"],
                          "%+.2f" % figures["inl_min_lsb"], "%+.2f" % figures["inl_max_lsb"],
@@ -109,7 +116,7 @@ def main():
         "===============",
         "",
         "The table below gives the model's figures at each corner. Each corner's",
-        "parameters come from its block runs (``signoff sim %s model``), with the" % CONFIG,
+        "parameters come from its block runs (``signoff sim %s model``), with the" % config,
         "DAC mismatch seed that gave the lowest ENOB. ENOB and SFDR are those of",
         "the 4096-point sine at 2039/4096 of the sample rate and -0.1 dBFS. DNL and",
         "INL (end-point fit, LSB) come from a ramp histogram of %d hits a code." % HITS_PER_CODE,
@@ -121,11 +128,11 @@ def main():
     for row in rows:
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
     lines += [rule, ""]
-    with open(REPORT, "w") as handle:
+    with open(os.path.join(ROOT, report), "w") as handle:
         handle.write("\n".join(lines))
     print("\n".join(lines))
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -8,7 +8,8 @@ Both simulate the blocks at the corner that signoff sets (the header and
 netlist it names), write the model's parameter file, and run the model in
 Icarus. `enob` converts a near-Nyquist sine once for each DAC mismatch
 seed and prints the worst ENOB. `agreement` converts the held input vd on
-the transistors and in the model and prints the code difference.
+the transistors and in the model and prints the code difference. `--dac`
+picks the binary or the split capacitor DAC.
 """
 
 import math
@@ -33,6 +34,29 @@ NOISE_SEED = 1
 # conversion, so the grid only delays every sample alike.
 SINE_STEP_NS = 25
 MODEL_SOURCES = ("model/jabsar_model.sv", "rtl/jabsar_sar.sv")
+
+# Decks of each DAC variant, and the units that sample the input. The split
+# DAC's sub-array holds its bit-0 level while the main array samples.
+VARIANTS = {
+    "binary": {
+        "sampler":   "benches/sampler.sp",
+        "preamp":    "benches/preamp.sp",
+        "offset":    "benches/offset.sp",
+        "converter": "benches/converter.sp",
+        "weights":   "model/blocks/dac_weights.sp",
+        "sampled":   BITS,
+    },
+    "split": {
+        "sampler":   "benches/sampler_split.sp",
+        "preamp":    "benches/preamp_split.sp",
+        "offset":    "benches/offset_split.sp",
+        "converter": "benches/converter_split.sp",
+        "weights":   "model/blocks/dac_weights_split.sp",
+        "sampled":   ("9", "8", "7", "6", "5", "t"),
+    },
+}
+BENCHES = ("enob", "agreement")
+USAGE = "usage: run_model.py enob|agreement [--dac %s]" % "|".join(VARIANTS)
 
 FIGURE = re.compile(r'^"?\s*([A-Za-z_][\w]*)\s*=\s*(\S+?)\s*"?\s*$')
 TABLE = re.compile(r'^"?\s*tau_table\s+(\w+)(?:\s+ns)?\s*:\s*(.*?)\s*"?\s*$')
@@ -174,7 +198,7 @@ def weights_from_figures(values, tag="dac_weights"):
 
 
 def dac_weights(setup, cells, mismatch_seed=None):
-    body = inline("model/blocks/dac_weights.sp", cells).split("\n", 1)[1]
+    body = inline(setup["dac"]["weights"], cells).split("\n", 1)[1]
     tag = "dac_weights" if mismatch_seed is None else "dac_weights_seed%d" % mismatch_seed
     _, log = simulate(tag, deck("jabsar DAC weights", body, setup,
                                 mismatch_seed=mismatch_seed), setup)
@@ -183,8 +207,9 @@ def dac_weights(setup, cells, mismatch_seed=None):
     return weights_from_figures(figures(log, names, tag), tag)
 
 
-def tau_tables(log):
-    """Input levels (V) and each bit's R_on*C (s) from the sampler log."""
+def tau_tables(log, bits=BITS):
+    """Input levels (V) and each sampled bit's R_on*C (s) from the sampler
+    log."""
     tables = {}
     for line in log.splitlines():
         match = TABLE.match(line.strip())
@@ -197,7 +222,7 @@ def tau_tables(log):
         raise BlockRunError("sampler printed no tau_table volts")
     volts = tables["volts"]
     taus = {}
-    for bit in BITS:
+    for bit in bits:
         values = tables.get(bit)
         if values is None or len(values) != len(volts):
             raise BlockRunError("sampler printed no full tau table of bit %s" % bit)
@@ -208,13 +233,13 @@ def tau_tables(log):
 
 
 def sampler_taus(setup, cells):
-    body = inline("benches/sampler.sp", cells).split("\n", 1)[1]
+    body = inline(setup["dac"]["sampler"], cells).split("\n", 1)[1]
     _, log = simulate("sampler", deck("jabsar sampler", body, setup), setup)
-    return tau_tables(log)
+    return tau_tables(log, setup["dac"]["sampled"])
 
 
 def comparator_offset(setup, cells):
-    body = inline("benches/offset.sp", cells).split("\n", 1)[1]
+    body = inline(setup["dac"]["offset"], cells).split("\n", 1)[1]
     _, log = simulate("offset", deck("jabsar comparator offset", body, setup), setup)
     vos_mv = figures(log, ["vos_mv"], "offset")["vos_mv"]
     if abs(vos_mv) >= 1000:
@@ -223,7 +248,7 @@ def comparator_offset(setup, cells):
 
 
 def preamp_gains(setup, cells):
-    body = inline("benches/preamp.sp", cells).split("\n", 1)[1]
+    body = inline(setup["dac"]["preamp"], cells).split("\n", 1)[1]
     _, log = simulate("preamp", deck("jabsar preamplifier gains", body, setup), setup)
     values = figures(log, ["gain1_db", "gain2_db"], "preamp")
     if values["gain1_db"] <= 0 or values["gain2_db"] <= 0:
@@ -281,9 +306,19 @@ def block_runs(setup, cells):
         "cos1_f": noise["cos1_f"],
         "cos2_f": noise["cos2_f"],
     }
-    for bit in BITS:
+    flags = sampled_flags(setup["dac"]["sampled"])
+    if flags is not None:
+        parameters["sampled"] = flags
+    for bit in setup["dac"]["sampled"]:
         parameters["tau_" + bit] = taus[bit]
     return parameters
+
+
+def sampled_flags(bits):
+    """The model's sampled line in its unit order, or None when every unit
+    samples, as the model takes by default."""
+    flags = [int(bit in bits) for bit in BITS]
+    return None if all(flags) else flags
 
 
 # ------------------------------------------------------------------------
@@ -355,7 +390,7 @@ def enob_bench(setup, cells):
 
 def agreement_bench(setup, cells):
     vd = float(os.environ["SIGNOFF_VD"])
-    body = inline("benches/converter.sp", cells).split("\n", 1)[1]
+    body = inline(setup["dac"]["converter"], cells).split("\n", 1)[1]
     folder, _ = simulate("converter", deck("jabsar converter", body, setup, {"vd": vd}), setup)
     transistor = converter_post.measure(
         converter_post.read_table(os.path.join(folder, "converter.dat")))["code"]
@@ -396,7 +431,8 @@ def print_parameters(parameters):
     print("gain2_db = %.3f" % (20 * math.log10(parameters["gain2"])))
     print("cpar_p_ff = %.2f" % (1e15 * parameters["cpar_p"]))
     print("msb_weight = %.6f" % (parameters["cap_p"][0] / sum(parameters["cap_p"])))
-    print("tau_max_ns = %.3f" % (1e9 * max(parameters["tau_9"])))
+    taus = [max(value) for name, value in parameters.items() if name.startswith("tau_")]
+    print("tau_max_ns = %.3f" % (1e9 * max(taus)))
 
 
 # ------------------------------------------------------------------------
@@ -421,15 +457,33 @@ def environment():
     return setup
 
 
+def parse_arguments(arguments):
+    """Bench and DAC variant, or None for a command line that is neither."""
+    words = list(arguments)
+    variant = "binary"
+    if "--dac" in words:
+        index = words.index("--dac")
+        if index + 1 >= len(words):
+            return None
+        variant = words[index + 1]
+        del words[index:index + 2]
+    if len(words) != 1 or words[0] not in BENCHES or variant not in VARIANTS:
+        return None
+    return words[0], variant
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("enob", "agreement"):
-        print("usage: run_model.py enob|agreement", file=sys.stderr)
+    parsed = parse_arguments(argv[1:])
+    if parsed is None:
+        print(USAGE, file=sys.stderr)
         return 2
+    bench, variant = parsed
     try:
         setup = environment()
+        setup["dac"] = VARIANTS[variant]
         cells = netlist_cells(setup["netlist"])
         setup["flattened"] = flattened_instances(setup["netlist"])
-        if argv[1] == "enob":
+        if bench == "enob":
             enob_bench(setup, cells)
         else:
             agreement_bench(setup, cells)

@@ -16,8 +16,10 @@ PERIOD = 416.667e-9
 
 
 def write_table(path, code, vd, vdd_amps=-10e-6, vref_amps=0.0, vcm_amps=0.0, sample_rise=PERIOD,
-                valid_rise=13 * PERIOD, latch_peaks=(1.2, 1.1), drop=None):
+                valid_rise=13 * PERIOD, latch_peaks=(1.2, 1.1), drop=None, va=None):
     names = list(converter_post.REQUIRED)
+    if va is not None:
+        names += list(converter_post.SUB_ARRAY_TOPS)
     if drop:
         names.remove(drop)
     rows = []
@@ -35,14 +37,20 @@ def write_table(path, code, vd, vdd_amps=-10e-6, vref_amps=0.0, vcm_amps=0.0, sa
         # each latch input peaks once, at its own time
         for name, peak, when in zip(converter_post.LATCH_INPUTS, latch_peaks, (0.3, 0.6)):
             values[name] = peak if index == int(when * steps) else 0.8
+        # va: (side, level, time) excursions on a resting level of 0.3 V
+        if va is not None:
+            values.update({name: 0.3 for name in converter_post.SUB_ARRAY_TOPS})
+            for side, level, when in va:
+                if abs(time - when) < 0.6 * stop / steps:
+                    values[converter_post.SUB_ARRAY_TOPS[side]] = level
         rows.append(" ".join("%.9g" % values[name] for name in names))
     path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
     return path
 
 
-def run(path):
-    result = subprocess.run([sys.executable, str(ROOT / "benches/converter_post.py"), str(path)],
-                            capture_output=True, text=True)
+def run(path, *options):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/converter_post.py"), *options,
+                             str(path)], capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     return result.returncode, figures
 
@@ -122,3 +130,37 @@ def test_garbled_line_fails(tmp_path):
 def test_no_valid_fails(tmp_path):
     code, figures = run(write_table(tmp_path / "novalid.dat", 582, 0.165234, valid_rise=1.0))
     assert code != 0 and not figures
+
+
+# The conversion runs from the rise of sample at one period to valid at 13
+# periods, and va counts from the fall of sample, two periods in.
+@pytest.mark.parametrize("va, low, high", [
+    (((0, -0.12, 5 * PERIOD), (1, 1.31, 7 * PERIOD)), -0.12, 1.31),
+    (((1, -0.12, 5 * PERIOD), (0, 1.31, 7 * PERIOD)), -0.12, 1.31),
+    (((0, -0.05, 5 * PERIOD), (1, -0.2, 9 * PERIOD)), -0.2, 0.3),
+])
+def test_va_extremes_of_both_sides(tmp_path, va, low, high):
+    code, figures = run(write_table(tmp_path / "va.dat", 582, 0.165234, va=va), "--va")
+    assert code == 0
+    assert float(figures["va_min_v"]) == pytest.approx(low, abs=1e-4)
+    assert float(figures["va_max_v"]) == pytest.approx(high, abs=1e-4)
+
+
+def test_va_outside_the_conversion_is_left_out(tmp_path):
+    # during sampling, before the release, and after valid, va is being reset
+    va = ((0, -0.5, 1.5 * PERIOD), (1, 1.8, 13.2 * PERIOD), (0, 0.9, 6 * PERIOD))
+    code, figures = run(write_table(tmp_path / "reset.dat", 582, 0.165234, va=va), "--va")
+    assert code == 0
+    assert float(figures["va_min_v"]) == pytest.approx(0.3, abs=1e-4)
+    assert float(figures["va_max_v"]) == pytest.approx(0.9, abs=1e-4)
+
+
+def test_missing_va_fails(tmp_path):
+    code, figures = run(write_table(tmp_path / "nova.dat", 582, 0.165234), "--va")
+    assert code != 0 and not figures
+
+
+def test_va_not_printed_without_option(tmp_path):
+    code, figures = run(write_table(tmp_path / "plain.dat", 582, 0.165234,
+                                    va=((0, -0.5, 5 * PERIOD),)))
+    assert code == 0 and "va_min_v" not in figures

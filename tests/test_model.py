@@ -10,6 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL = ROOT / "tests/cases/ideal.params"
+IDEAL_SPLIT = ROOT / "tests/cases/ideal_split.params"
+SPLIT_SAMPLED = ("9", "8", "7", "6", "5", "t")
 LSB = 2.4 / 1024
 UNIT_CAP = 9.25e-15
 
@@ -127,3 +129,69 @@ def test_noise_repeats_with_its_seed(benches, tmp_path):
     codes = [held_code(benches, 88.5 * LSB, plusarg, "+seed=%d" % seed) for seed in range(1, 9)]
     assert held_code(benches, 88.5 * LSB, plusarg, "+seed=3") == codes[2]
     assert len(set(codes)) > 1
+
+
+# ------------------------------------------------------------------------
+# Unsampled units
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vd", HELD)
+def test_split_held_input_converts_to_its_ideal_code(benches, vd):
+    assert held_code(benches, vd, "+params=%s" % IDEAL_SPLIT) == ideal_code(vd)
+
+
+# With bit 0 unsampled, P holds vss and N vref in place of the input, which
+# lifts the transitions near mid-scale by half an LSB. The levels swapped
+# would lower them as far, and a sampled bit 0 leaves them in place.
+@pytest.mark.parametrize("vd_lsb, ideal, unsampled", [(-0.75, 511, 510), (-0.25, 511, 511),
+                                                      (0.25, 512, 511), (0.75, 512, 512)])
+def test_unsampled_unit_holds_its_bit0_level(benches, tmp_path, vd_lsb, ideal, unsampled):
+    text = IDEAL.read_text() + "sampled 1 1 1 1 1 1 1 1 1 0 1\n"
+    plusarg = write_params(tmp_path / "bit0.params", text)
+    assert ideal_code(vd_lsb * LSB) == ideal
+    assert held_code(benches, vd_lsb * LSB, plusarg) == unsampled
+
+
+def split_params(tau_units, points=3):
+    """The ideal split file with ron_volts of the given length and tau
+    tables of the given units only."""
+    lines = [line for line in IDEAL_SPLIT.read_text().splitlines()
+             if not line.startswith(("ron_volts", "tau_"))]
+    lines.append("ron_volts " + " ".join("%g" % (1.2 * point / (points - 1))
+                                          for point in range(points)))
+    for unit in tau_units:
+        lines.append("tau_%s %s" % (unit, " ".join(["0"] * points)))
+    return "\n".join(lines) + "\n"
+
+
+def test_split_needs_no_tau_table_of_an_unsampled_unit(benches, tmp_path):
+    for name, units in (("sampled", SPLIT_SAMPLED), ("all", SPLIT_SAMPLED + ("4", "0"))):
+        plusarg = write_params(tmp_path / (name + ".params"), split_params(units))
+        assert held_code(benches, 88.5 * LSB, plusarg) == 600
+    text = split_params(SPLIT_SAMPLED) + "tau_2 0 0\n"
+    assert held_code(benches, 88.5 * LSB, write_params(tmp_path / "short.params", text)) == 600
+
+
+@pytest.mark.parametrize("missing", ["9", "5", "t"])
+def test_missing_tau_table_of_a_sampled_unit_stops_the_run(benches, tmp_path, missing):
+    units = [unit for unit in SPLIT_SAMPLED if unit != missing]
+    status, codes = convert(benches, 0.1, write_params(tmp_path / "missing.params",
+                                                       split_params(units)))
+    assert status != 0 and not codes
+
+
+@pytest.mark.parametrize("flags", [
+    "1 1 1 1 1 0 0 0 0 0",
+    "1 1 1 1 1 0 0 0 0 0 1 1",
+    "1 1 1 1 1 0 0 0 0 2 1",
+    "1 1 1 1 1 0 0 0 0 0.5 1",
+    "1 1 1 1 1 0 0 0 0 -1 1",
+    "1 1 1 1 1 0 0 0 0 O 1",
+    "0 1 1 1 1 0 0 0 0 0 1",
+    "1 1 1 1 1 0 0 0 0 0 0",
+])
+def test_bad_sampled_line_stops_the_run(benches, tmp_path, flags):
+    text = IDEAL_SPLIT.read_text().replace("1 1 1 1 1 0 0 0 0 0 1", flags)
+    assert flags in text
+    status, codes = convert(benches, 0.1, write_params(tmp_path / "bad.params", text))
+    assert status != 0 and not codes

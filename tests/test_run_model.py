@@ -11,7 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import run_model  # noqa: E402
-from run_model import BITS, BlockRunError  # noqa: E402
+from run_model import BITS, VARIANTS, BlockRunError  # noqa: E402
+
+SPLIT_SAMPLED = VARIANTS["split"]["sampled"]
 
 
 # ------------------------------------------------------------------------
@@ -71,6 +73,52 @@ def test_weights_follow_a_short_bit():
     assert result["cpar_p"] == pytest.approx(300e-15, rel=1e-6)
 
 
+# Split array, one side: main units of C on top, sub units of C on va, the
+# bridge Cb = C + Cva/31 from va to top, Cva and Cpar to ground.
+SPLIT_MAIN = {"9": 16, "8": 8, "7": 4, "6": 2, "5": 1, "t": 1}
+SPLIT_SUB = {"4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
+
+
+def bridge_figures(unit, va_parasitic, top_parasitic):
+    """Array capacitance and shares of the split network on both sides, by
+    the node equations of top and va."""
+    bridge = unit + va_parasitic / 31
+    main = unit * sum(SPLIT_MAIN.values())
+    va_total = unit * sum(SPLIT_SUB.values()) + bridge + va_parasitic
+    top_total = main + bridge + top_parasitic
+    determinant = top_total * va_total - bridge ** 2
+    values = {}
+    for side in "pn":
+        values["array_" + side] = main + bridge * (va_total - bridge - va_parasitic) / va_total
+        for bit in BITS:
+            if bit in SPLIT_MAIN:
+                share = SPLIT_MAIN[bit] * unit * va_total / determinant
+            else:
+                share = SPLIT_SUB[bit] * unit * bridge / determinant
+            values["share_%s%s" % (side, bit)] = share
+    return values
+
+
+def ideal_split_caps():
+    with open(os.path.join(ROOT, "tests/cases/ideal_split.params")) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0] == "cap_p":
+                return [float(word) for word in words[1:]]
+    raise AssertionError("ideal_split.params has no cap_p")
+
+
+def test_split_weights_put_a_sub_unit_at_a_32nd_of_a_main_unit():
+    unit, va_parasitic, top_parasitic = 14e-15, 30e-15, 200e-15
+    result = run_model.weights_from_figures(bridge_figures(unit, va_parasitic, top_parasitic))
+    assert result["cap_p"] == pytest.approx(ideal_split_caps(), rel=1e-9)
+    assert result["cap_n"][BITS.index("4")] == pytest.approx(7e-15, rel=1e-9)
+    assert result["cap_n"][BITS.index("0")] == pytest.approx(unit / 32, rel=1e-9)
+    bridge = unit + va_parasitic / 31
+    va_load = bridge * va_parasitic / (31 * unit + bridge + va_parasitic)
+    assert result["cpar_p"] == pytest.approx(top_parasitic + va_load, rel=1e-9)
+
+
 def test_weights_refuse_shares_that_add_to_one_or_more():
     values = dac_figures(10e-15, 0)
     with pytest.raises(BlockRunError):
@@ -98,6 +146,25 @@ def test_tau_tables_in_seconds():
     assert volts == [0, 0.6, 1.2]
     assert taus["9"] == pytest.approx([0.2e-9, 0.4e-9, 0.3e-9])
     assert taus["8"][0] == pytest.approx(1.2e-9)
+
+
+def split_sampler_log(skip=None):
+    lines = ['"tau_table volts: 0 0.6 1.2"']
+    for index, bit in enumerate(SPLIT_SAMPLED):
+        if bit != skip:
+            lines.append('"tau_table %s ns: %g %g %g"' % (bit, 0.2 + index, 0.4, 0.3))
+    return "\n".join(lines)
+
+
+def test_split_tau_tables_of_sampled_bits_only():
+    volts, taus = run_model.tau_tables(split_sampler_log(), SPLIT_SAMPLED)
+    assert sorted(taus) == sorted(SPLIT_SAMPLED)
+    assert taus["t"] == pytest.approx([5.2e-9, 0.4e-9, 0.3e-9])
+    with pytest.raises(BlockRunError):
+        run_model.tau_tables(split_sampler_log(), BITS)
+    for bit in ("9", "t"):
+        with pytest.raises(BlockRunError):
+            run_model.tau_tables(split_sampler_log(skip=bit), SPLIT_SAMPLED)
 
 
 def test_tau_tables_refuse_a_missing_bit_or_garbled_line():
@@ -175,3 +242,56 @@ def test_inline_drops_netlist_cells_and_keeps_the_top_level():
     text = run_model.inline("benches/offset.sp", cells)
     assert "xdut vdd 0 inp inn" in text
     assert ".include" not in text
+
+
+# ------------------------------------------------------------------------
+# DAC variants
+# ------------------------------------------------------------------------
+
+def test_sampled_flags_in_the_model_unit_order():
+    assert run_model.sampled_flags(SPLIT_SAMPLED) == [1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 1]
+    assert run_model.sampled_flags(VARIANTS["binary"]["sampled"]) is None
+
+
+def test_split_parameter_file_line(tmp_path):
+    path = tmp_path / "split.params"
+    run_model.write_parameters(str(path), {"sampled": run_model.sampled_flags(SPLIT_SAMPLED)},
+                               "split")
+    assert path.read_text().splitlines()[1] == "sampled    1 1 1 1 1 0 0 0 0 0 1"
+
+
+@pytest.mark.parametrize("arguments, parsed", [
+    (["enob"], ("enob", "binary")),
+    (["agreement"], ("agreement", "binary")),
+    (["enob", "--dac", "split"], ("enob", "split")),
+    (["agreement", "--dac", "binary"], ("agreement", "binary")),
+    (["--dac", "split", "agreement"], ("agreement", "split")),
+])
+def test_bench_and_variant_arguments(arguments, parsed):
+    assert run_model.parse_arguments(arguments) == parsed
+
+
+@pytest.mark.parametrize("arguments", [
+    [], ["enob", "--dac", "ternary"], ["enob", "--dac"], ["enob", "split"],
+    ["noise", "--dac", "split"], ["enob", "agreement"], ["enob", "--dac", "split", "--dac", "binary"],
+])
+def test_bad_arguments_fail_before_any_run(arguments, capsys):
+    assert run_model.parse_arguments(arguments) is None
+    assert run_model.main(["run_model.py"] + arguments) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_split_decks_exist_and_inline_without_netlist_cells():
+    cells = {"jabsar_comparator", "jabsar_split_array", "jabsar_split_dac",
+             "jabsar_split_sampler", "jabsar_timing"}
+    for key, path in VARIANTS["split"].items():
+        if key != "sampled":
+            assert os.path.isfile(os.path.join(ROOT, path)), path
+    text = run_model.inline(VARIANTS["split"]["converter"], cells)
+    assert ".subckt jabsar_split_adc" in text
+    assert ".include" not in text
+    text = run_model.inline(VARIANTS["split"]["weights"], cells)
+    assert ".include" not in text
+    for side in "pn":
+        for bit in BITS:
+            assert "\nvb%s%s b%s%s 0 dc " % (side, bit, side, bit) in text

@@ -1,0 +1,74 @@
+* ------------------------------------------------------------------------
+* converter.inc  supplies, held input, clock and controller of a conversion
+* ------------------------------------------------------------------------
+
+* The including deck places the converter as xadc, on the nets below.
+
+* ------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------
+Vdd      vdd      0  {vdd}
+Vref     vref_src 0  {vref}
+Rref     vref_src vref 10
+Cref     vref     0  100n
+Vcm      vcm_src  0  {vcm}
+Rcm      vcm_src  vcm 100
+Ccm      vcm      0  10n
+Ibias    vdd      ibias 2u
+Rbias    vdd      ibias 10meg
+
+* ------------------------------------------------------------------------
+* Held differential input
+* ------------------------------------------------------------------------
+Vinp     vinp_src 0  {vin_cm + vd/2}
+Rinp     vinp_src vinp 1k
+Vinn     vinn_src 0  {vin_cm - vd/2}
+Rinn     vinn_src vinn 1k
+
+* parameters carried into the data file for the post-processing
+Vpar_vd   par_vd   0 {vd}
+Vpar_vref par_vref 0 {vref}
+
+* ------------------------------------------------------------------------
+* Clock and reset
+* ------------------------------------------------------------------------
+* The first rising edge after reset, at one period, is cycle 0.
+Vclk     clk   0 pulse(0 {vdd} 416.667n 1n 1n 207.333n 416.667n)
+Vrst     rst_n 0 pulse(0 {vdd} 200n 1n 1n 1 2)
+
+* ------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
+.model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model sar        d_cosim simulation="$ROOT/build/jabsar_sar.so" delay=0.1n
+
+* The output vector is {sample, strobe, dac_p[9:0], data[9:0], valid}. The
+* n-side bits are the inverted p-side bits, taken at the bridge.
+abridge_in  [clk rst_n comp] [clk_d rst_n_d comp_d] to_digital
+acontroller [clk_d rst_n_d comp_d]
++ [sample_d strobe_d
++  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++  d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d] sar
+abridge_out
++ [sample_d strobe_d
++  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++  ~dp9_d ~dp8_d ~dp7_d ~dp6_d ~dp5_d ~dp4_d ~dp3_d ~dp2_d ~dp1_d ~dp0_d
++  d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d]
++ [sample strobe
++  dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++  dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid] to_analog
+
+* output pin loads
+Cd9 d9 0 10f
+Cd8 d8 0 10f
+Cd7 d7 0 10f
+Cd6 d6 0 10f
+Cd5 d5 0 10f
+Cd4 d4 0 10f
+Cd3 d3 0 10f
+Cd2 d2 0 10f
+Cd1 d1 0 10f
+Cd0 d0 0 10f
+Cvalid valid 0 10f

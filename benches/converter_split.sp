@@ -1,0 +1,30 @@
+jabsar split-DAC converter, one conversion from reset of a held input
+* ------------------------------------------------------------------------
+* converter_split.sp  whole split-DAC converter, controller in d_cosim
+* ------------------------------------------------------------------------
+.include cells/jabsar_split_adc.spice
+.include cells/jabsar_comparator.spice
+
+.include benches/converter.inc
+
+* ------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------
+xadc vdd 0 vref vcm vinp vinn ibias sample strobe
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp jabsar_split_adc
+
+.control
+set num_threads=1
+save v(vdd) v(vref_src) v(vcm_src) i(vdd) i(vref) i(vcm) v(par_vd) v(par_vref)
++ v(xadc.xcomparator.latp) v(xadc.xcomparator.latn) v(xadc.va_p) v(xadc.va_n)
++ v(sample) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 0.5n 5.6u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata converter.dat v(vdd) v(vref_src) v(vcm_src) i(vdd) i(vref) i(vcm)
++ v(par_vd) v(par_vref) v(sample) v(valid)
++ v(xadc.xcomparator.latp) v(xadc.xcomparator.latn) v(xadc.va_p) v(xadc.va_n)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end

@@ -1,0 +1,126 @@
+jabsar split DAC bit capacitances and top-plate attenuation
+* ------------------------------------------------------------------------
+* dac_weights_split.sp  split DAC bit capacitances and top-plate parasitic
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------
+* Supplies, bias and controls in the bit-cycle state
+* ------------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vref  vref  0 {vref}
+vcm   vcm   0 {vcm}
+ibias vdd   ibias 2u
+rbias vdd   ibias 10meg
+vrst  rst   0 0
+vrstb rstb  0 {vdd}
+ven   en    0 0
+vbit  bit   0 0
+vone  one   0 {vdd}
+vs1   s1    0 {vdd}
+vs1b  s1b   0 0
+vs2   s2    0 {vdd}
+vs2b  s2b   0 0
+vstb  strobe 0 0
+
+* ------------------------------------------------------------------------
+* Arrays with their bottom plates driven
+* ------------------------------------------------------------------------
+* Each top plate is either held at vcm through rhold (its current reads the
+* array's capacitance) or left floating (its voltage reads a bit's share of
+* the whole top-plate capacitance). The va resets inside the array are off.
+xarray vdd 0 vref rst rstb
++ top_p va_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt
++ top_n va_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt jabsar_split_array
+
+* The main switches are open with en low. The sub switches have no enable
+* and one of each pair is always on, so the DAC cells' sub outputs are left
+* on nets of their own and the sub plates follow their sources alone. Those
+* switches load only the bottom plates, which the sources hold, so leaving
+* them off the plates changes no share.
+xdacp vdd 0 vref vcm top_p rst rstb en bit bit bit bit bit bit bit bit bit bit bit
++ bp9 bp8 bp7 bp6 bp5 subp4 subp3 subp2 subp1 subp0 bpt jabsar_split_dac
+xdacn vdd 0 vref vcm top_n rst rstb en one one one one one one one one one one one
++ bn9 bn8 bn7 bn6 bn5 subn4 subn3 subn2 subn1 subn0 bnt jabsar_split_dac
+
+* Every plate sits at its side's bit-0 level, so va sits where the reset
+* leaves it in operation.
+vbp9 bp9 0 dc 0 ac 0
+vbp8 bp8 0 dc 0 ac 0
+vbp7 bp7 0 dc 0 ac 0
+vbp6 bp6 0 dc 0 ac 0
+vbp5 bp5 0 dc 0 ac 0
+vbp4 bp4 0 dc 0 ac 0
+vbp3 bp3 0 dc 0 ac 0
+vbp2 bp2 0 dc 0 ac 0
+vbp1 bp1 0 dc 0 ac 0
+vbp0 bp0 0 dc 0 ac 0
+vbpt bpt 0 dc 0 ac 0
+vbn9 bn9 0 dc {vref} ac 0
+vbn8 bn8 0 dc {vref} ac 0
+vbn7 bn7 0 dc {vref} ac 0
+vbn6 bn6 0 dc {vref} ac 0
+vbn5 bn5 0 dc {vref} ac 0
+vbn4 bn4 0 dc {vref} ac 0
+vbn3 bn3 0 dc {vref} ac 0
+vbn2 bn2 0 dc {vref} ac 0
+vbn1 bn1 0 dc {vref} ac 0
+vbn0 bn0 0 dc {vref} ac 0
+vbnt bnt 0 dc {vref} ac 0
+
+* With its reset off, va_n floats up to vdd in the operating point on the
+* leakage of the pfet's drain. 1 Gohm to each side's bit-0 level holds va
+* there. At 100 kHz its current is in quadrature with, and some 300 times
+* below, that of va's capacitance, so no share moves.
+rvap va_p 0      1g
+rvan va_n vref   1g
+
+vholdp top_p holdp 0
+rholdp holdp vcm 1m
+vholdn top_n holdn 0
+rholdn holdn vcm 1m
+
+* ------------------------------------------------------------------------
+* Top-plate load as in the converter
+* ------------------------------------------------------------------------
+* The 20 fF per side is the route estimate of jabsar_split_adc.
+xcomparator vdd 0 top_n top_p vcm ibias s1 s1b s2 s2b strobe comp jabsar_comparator
+cload   comp  0 10f
+cwirep  top_p 0 20f
+cwiren  top_n 0 20f
+
+.control
+set num_threads=1
+set bits = ( 9 8 7 6 5 4 3 2 1 0 t )
+let frequency = 100k
+
+* ------------------------------------------------------------------------
+* Held top plates: whole array capacitance
+* ------------------------------------------------------------------------
+foreach side p n
+  foreach k $bits
+    alter vb$side$k acmag = 1
+  end
+  ac lin 1 100k 100k
+  let carray = imag(i(vhold$side))/(2*pi*frequency)
+  echo "array_$side = $&carray"
+  foreach k $bits
+    alter vb$side$k acmag = 0
+  end
+end
+
+* ------------------------------------------------------------------------
+* Floating top plates: each bit's share of the top-plate capacitance
+* ------------------------------------------------------------------------
+alter rholdp = 1e15
+alter rholdn = 1e15
+foreach side p n
+  foreach k $bits
+    alter vb$side$k acmag = 1
+    ac lin 1 100k 100k
+    let share = real(v(top_$side))
+    echo "share_$side$k = $&share"
+    alter vb$side$k acmag = 0
+  end
+end
+.endc
+.end

@@ -12,6 +12,13 @@ loaded by diode-connected pfet_01v8 devices in parallel with a cross-coupled
 pfet_01v8 pair (W_x/W_d = 0.75), which sets the gain by a width ratio. A
 StrongARM latch with an SR latch follows.
 
+The block comes in two variants with the same pins, controller, timing and
+comparator core. The binary variant samples onto 1024 MIM units a side. The
+split variant samples onto a main array of 32 larger units and resolves the
+last five bits on a sub-array of 31 units behind a bridge capacitor, at a
+third of the MIM area and a twentieth of the top-plate capacitance. Both
+answer to every row of the specification.
+
 ## 1 Block diagram
 
 ```
@@ -39,6 +46,10 @@ its own mismatch.
 | jabsar_latch | StrongARM latch, NOR SR latch and buffer |
 | jabsar_comparator | drawn core: both preamps, Cos1 and Cos2 with S1 and S2 and half-size dummies, the latch and the ibias mirror |
 | jabsar_timing | release order S1, S2, top-plate reset, sampler, bottom-plate enable, and the strobe buffer |
+| jabsar_split_adc | top level of the split variant, wiring only |
+| jabsar_split_sampler | one lvt transmission gate a main-array bottom plate |
+| jabsar_split_dac | vref and vss switches with break-before-make drivers for the main and sub-array bits, lvt top-plate reset to vcm |
+| jabsar_split_array | drawn arrays of both sides: main and sub-array units of 2.5 µm × 2.5 µm, the bridges and the va resets |
 | rtl/jabsar_sar.sv | conversion controller, run inside ngspice through d_cosim and Verilator, and taken through the stock OpenROAD flow on sky130hd by flow/run_flow.sh |
 | model/jabsar_model.sv | real-number model of the whole block for the chip's simulations, with the controller inside and its parameters from block runs |
 
@@ -56,7 +67,48 @@ The comparator's output comp is 1 when v(top_n) is above v(top_p), which means
 that the input is at or above the trial level, and the trial bit is then kept.
 The converter bench converts inputs of both signs.
 
-## 3 Comparator core layout
+## 3 Split-capacitor DAC
+
+The split variant follows the capacitor DAC of "Design of a 12-bit,
+Ultra-low Power Successive Approximation Analog-to-Digital Converter"
+(master's thesis, National Chiao Tung University, 2008), section 3.1.2. On each side a main array of 2.5 µm × 2.5 µm units (14.0 fF)
+holds bits 9 to 5 (16, 8, 4, 2 and 1 units) and a terminating unit, and its
+top plate is top. A sub-array of the same units holds bits 4 to 0 (16 to 1
+units) on the node va, which joins top through the bridge capacitor Cb. A
+sub-array unit weighs Cb / (31 C + C_va + Cb) of a main unit, which is 1/32
+when Cb = C + C_va / 31, so Cb is drawn slightly larger than a unit to carry
+va's own parasitic.
+
+Only the main array samples. Its 32 units track the input through the
+sampler, and the terminating unit is released to vss on the p side and to
+vref on the n side. The sub-array's plates stay on their switches at the
+trial code's bit-0 level (p at vss, n at vref) while sampling, and va is
+reset to that same level by a standard-threshold nfet to vss (p) or pfet to
+vref (n) of L = 0.5 µm, which opens with the top-plate reset. The sub-array
+then holds no charge at release, so va's reset level drops out of the
+result, and each side compares D·vref with 1024·vin as the binary array
+does. On the p side va swings from 0 V to 31/32 of vref, and on the n side
+from vref to 1/32 of it.
+
+The table below compares the two variants.
+
+| Item | Binary | Split |
+|---|---|---|
+| Capacitors a side | 1024 units of 9.25 fF | 32 main and 31 sub-array units of 14.0 fF, and Cb |
+| Capacitance at top | about 9.5 pF | about 0.5 pF |
+| Top-plate reset at vcm, ss_cold | nfet 120/0.15 and pfet 60/0.35 (81 Ω) | nfet 16/0.15 and pfet 8/0.35 (under 1.2 kΩ) |
+| Bottom-plate switches | scaled with each bit | nfet 0.42/1 and lvt pfet 1/0.35 on every bit |
+| kT/C referred to the input | 29 µV | about 150 µV |
+| MIM area, both sides, with the dummy ring | about 21 000 µm² | 6513 µm² drawn |
+
+Every bottom-plate switch of the split DAC has the same size. The long nfet
+slows a falling plate to the pace of a rising one, because a plate floats in
+the break-before-make gap and a fast neighbour would otherwise drag it, and
+va with it, below vss (doc/failures.rst, section 4.1).
+
+## 4 Layouts
+
+### 4.1 Comparator core
 
 The comparator core is drawn by one Magic script, layout/jabsar_comparator.tcl,
 from the kit's device generators, and `make layout` writes it to
@@ -91,7 +143,41 @@ start and end at different heights on the two sides. The latch's single
 output buffer and its NOR latch are not symmetric, and the StrongARM upper
 devices and the SR latch have no dummies.
 
-## 4 Real-number model
+### 4.2 Split array
+
+The split variant's capacitor arrays of both sides, with the bridges and the
+va resets, are drawn by layout/jabsar_split_array.tcl into one cell, which
+`make layout` writes to build/layout/jabsar_split_array.gds. The
+configuration signoff/split_array.toml (kind analog) holds it to zero DRC
+errors in both decks, to an LVS match and to two rows of its own on the
+extracted array alone, from benches/split_array.sp: every main-array bit
+weight and every sub-array bit weight, with the step from code 31 to 32,
+within a quarter LSB, with the top plates held. The cell measures 6513.2 µm²
+(112.20 µm × 58.05 µm) with 416.0 fF of extracted wiring capacitance.
+
+![Split array layout](doc/jabsar_split_array_layout.png)
+
+The p side lies left of the axis and the n side is its mirror image. The
+arrangement of one side is listed below.
+
+| Group | Arrangement |
+|---|---|
+| Dummy ring | one unit all round each side, both plates on vss, the two inner columns back to back at the axis |
+| Main array | four rows, columns 9 8 9 7 x 9 8 9 where x holds 6, 5, t, 6, so bits 9 and 8 share the array's centre |
+| Bridge row | dummies and Cb, below a vss metal3 shield that parts it from the main array |
+| Sub-array | four rows, columns 4 3 4 2 x 4 3 4 where x holds a spare dummy, 1, 0, 1 |
+| Top wiring | metal4 straps over every main column for the full height, risers in every gap between facing top plates, joined below the main array where no bottom line passes, exit beyond the ends of the buses |
+| Bottom lines | via2 to metal2 under the contact strips, then metal3 buses: main bits along the top edge, sub-array bits along the bottom edge |
+| va | metal4 over the sub-array columns only, to the reset beside the outer ring column in its own tap ring |
+
+Wiring between top and a main bottom line adds to that bit's weight alone,
+so it is drawn the same for every unit (1.054 to 1.073 fF a unit). The
+bridge is 2.72 µm × 2.38 µm, sized on the extracted array so that the step
+from code 31 to 32 is exact at tt. The fixed wiring against the MIM's
+capacitance corners leaves that step at -0.13 LSB at ss_cold and +0.17 LSB
+at ff_hot.
+
+## 5 Real-number model
 
 model/jabsar_model.sv is a real-number SystemVerilog model of the whole block
 with the block's pins (analog pins as reals) and the controller
@@ -122,9 +208,20 @@ sample rate and −0.1 dBFS once for each mismatch seed and prints the worst
 ENOB. The bench agreement converts each held input on the transistors and in
 the model with that corner's parameters and prints the code difference.
 `make linearity` records the model's DNL and INL from a ramp histogram at
-every corner in doc/linearity.rst.
+every corner in doc/linearity.rst and doc/linearity_split.rst.
 
-## 5 Controller
+The same model serves the split variant. Its parameter file adds the line
+`sampled`, one flag a unit, and a unit that does not sample (the sub-array's
+bits 4 to 0) holds its side's bit-0 level (vss on the p side, vref on the n
+side) as its sampled level, with no tracking lag. The bit capacitances are
+then the effective ones that a floating top plate sees, which the same
+share measurement gives through the bridge. `run_model.py --dac split` takes
+the split decks in place of the binary ones: benches/sampler_split.sp (main
+bits only), preamp_split.sp, offset_split.sp and converter_split.sp, and
+model/blocks/dac_weights_split.sp with the extracted array and the DAC cells'
+sub-array switches left off the plates, which are driven by their sources.
+
+## 6 Controller
 
 The controller has two benches in Icarus, both run by model/run_logic.sh as
 the command bench logic. The self-checking testbench model/jabsar_model_tb.sv
@@ -144,7 +241,7 @@ extracted parasitics. It prints the routing, DRC, antenna and open-net
 violations, the worst setup and hold slack, and the controller's power at
 typical from OpenSTA's default activity.
 
-## 6 Results
+## 7 Results
 
 The figures below come from one run of `bash .ci/run` in a fresh clone of
 commit 2bb27e1 on 2026-12-23 with an empty HOME, which calls
@@ -232,7 +329,7 @@ and closing order of 2.36 ns at ff, 1.98 V and −40 °C, a reset R_on of 81.4 �
 at ss_cold with res and cap low, and a latch input peak of 1.54 V at fs,
 1.62 V and −40 °C. The model and flow benches were not part of that run.
 
-## 7 Simulation time
+## 8 Simulation time
 
 The table below gives the CPU time of one run of each bench at tt (ss_cold
 for offset_shift, whose row runs there only), measured with `/usr/bin/time`
@@ -256,27 +353,30 @@ four planted faults.
 | logic | 3 s | 1, and 1 for the controller fault | 0.1 min |
 | sampler | 1.3 s | 3 | 0.1 min |
 
-## 8 Using the project
+## 9 Using the project
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its
 Verilator co-simulation, Verilator, Icarus Verilog, Yosys with read_slang,
 Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, Python 3 with pytest, numpy and matplotlib, and `signoff`, the
 project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF
-PASS is signed off, and both configurations in signoff/ end so.
+PASS is signed off, and all four configurations in signoff/ end so:
+jabsar.toml (binary variant), jabsar_split.toml (split variant, the same
+locked rows), comparator.toml and split_array.toml (the drawn blocks).
 
 | Command | What it does |
 |---|---|
 | `make convert` | builds the controller library and converts the eight held inputs on transistors at tt, printing each code, its ideal code and the error |
-| `make layout` | draws the comparator core into build/layout/jabsar_comparator.gds |
-| `make layout-plot` | renders the layout into doc/jabsar_comparator_layout.png |
-| `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst (about 12 minutes on 8 cores) |
-| `make linearity` | runs the model bench at every corner and a ramp histogram of the model, and writes doc/linearity.rst (about 3 minutes) |
+| `make convert-split` | the same on the split variant |
+| `make layout` | draws the comparator core and the split array into build/layout/ |
+| `make layout-plot` | renders both layouts into doc/jabsar_comparator_layout.png and doc/jabsar_split_array_layout.png |
+| `make crossings` | runs the benches of both variants at the crossings of the ranges and writes doc/crossings.rst and doc/crossings_split.rst |
+| `make linearity` | runs the model bench of both variants at every corner and a ramp histogram of the model, and writes doc/linearity.rst and doc/linearity_split.rst |
 | `make datasheet-plots` | redraws the datasheet's curves from fresh runs into doc/datasheet_*.png |
 | `make test` | the measurement tests, the controller's RTL testbench, lint of the controller and the model, the synthesis check, and the d_cosim bit-order check |
 | `bash .ci/run` | builds from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test` |
 
-## 9 Open items
+## 10 Open items
 
 signoff/pending is empty: every row of the specification is built and met.
 Three checks of the routed controller lie outside the flow bench and were
