@@ -50,9 +50,12 @@ datasheet-plots: linearity
 	signoff sim signoff/jabsar.toml preamp --corner tt --out $(DATASHEET)/preamp
 	signoff sim signoff/jabsar.toml resolve --corner tt --out $(DATASHEET)/resolve
 	seed=$$(sed -n 's/^worst_seed = //p' $(BUILD)/linearity/tt/spec/model/tt/command.log); \
+	split=$$(sed -n 's/^worst_seed = //p' $(BUILD)/linearity_split/tt/spec/model/tt/command.log); \
 	python3 doc/plot_datasheet.py \
 	    --codes $(BUILD)/linearity/tt/spec/model/tt/model/seed$$seed.codes \
 	    --linearity $(BUILD)/linearity/tt.linearity.csv \
+	    --split-codes $(BUILD)/linearity_split/tt/spec/model/tt/model/seed$$split.codes \
+	    --split-linearity $(BUILD)/linearity_split/tt.linearity.csv \
 	    --preamp $(DATASHEET)/preamp/spec/preamp/tt/preamp_step_pos.dat \
 	    --recovery $(DATASHEET)/resolve/spec/resolve/tt/recovery.dat
 
@@ -132,4 +135,4 @@ test-cosim: $(LIBRARY)
 
 clean:
 	rm -rf $(BUILD)/layout $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/cosim_test.log $(LIBRARY) \
-	    $(BUILD)/linearity $(BUILD)/datasheet $(BUILD)/flow
+	    $(BUILD)/linearity $(BUILD)/linearity_split $(BUILD)/datasheet $(BUILD)/flow

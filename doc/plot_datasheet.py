@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------
 """Draws the datasheet's curves from the runs that `make datasheet-plots`
 leaves under build/: the model's spectrum and its DNL and INL at tt
-(make linearity), the preamp step response and the comparator's recovery
-(signoff sim preamp and resolve at tt, extracted core)."""
+(make linearity) of both DAC variants, the preamp step response and the
+comparator's recovery (signoff sim preamp and resolve at tt, extracted
+core)."""
 
 import argparse
 import os
@@ -177,11 +178,17 @@ def main(argv=None):
     parser.add_argument("--linearity", required=True, help="code,dnl,inl table at tt")
     parser.add_argument("--preamp", required=True, help="preamp bench step data")
     parser.add_argument("--recovery", required=True, help="resolve bench recovery data")
+    parser.add_argument("--split-codes", required=True, help="split variant's sine record at tt")
+    parser.add_argument("--split-linearity", required=True, help="split variant's table at tt")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     options = parser.parse_args(argv)
     try:
         plot_spectrum(options.codes, os.path.join(options.out, "datasheet_spectrum.png"))
         plot_linearity(options.linearity, os.path.join(options.out, "datasheet_linearity.png"))
+        plot_spectrum(options.split_codes,
+                      os.path.join(options.out, "datasheet_split_spectrum.png"))
+        plot_linearity(options.split_linearity,
+                       os.path.join(options.out, "datasheet_split_linearity.png"))
         plot_preamp_step(options.preamp, os.path.join(options.out, "datasheet_preamp_step.png"))
         plot_recovery(options.recovery, os.path.join(options.out, "datasheet_recovery.png"))
     except (PlotError, enob.RecordError) as error:
