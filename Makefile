@@ -9,7 +9,7 @@ LIBRARY    := $(BUILD)/jabsar_sar.so
 RTL_BENCH  := tests/rtl/jabsar_sar_tb.sv
 COSIM_DECK := tests/cosim/jabsar_sar_cosim.sp
 
-.PHONY: all cosim layout layout-plot convert convert-split crossings linearity datasheet-plots test test-python \
+.PHONY: all cosim layout layout-plot convert convert-split crossings linearity sine datasheet-plots test test-python \
         test-rtl test-cosim clean
 
 all: cosim layout
@@ -37,6 +37,13 @@ crossings: cosim layout
 linearity: cosim layout
 	python3 model/record_linearity.py
 	python3 model/record_linearity.py signoff/jabsar_split.toml doc/linearity_split.rst build/linearity_split
+
+# A coherent sine of 64 words on transistors at tt, each word from reset in
+# its own run, eight runs at a time, beside the model on the same words,
+# outside CI, for both DAC variants. Writes doc/sine.rst and
+# doc/datasheet_sine.png, failures too.
+sine: cosim layout
+	python3 sine/record_sine.py
 
 # ------------------------------------------------------------------------
 # Datasheet curves

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# converter_post.py  code, code error and power of one conversion
+# converter_post.py  codes, code errors and power of converter runs
 # ------------------------------------------------------------------------
 """Reads the converter bench's data file and prints its figures.
 
@@ -15,6 +15,11 @@ run. With --va, for the split DAC, the lowest and highest levels of both
 sub-array top plates (va) are read from the fall of sample, when the va
 resets open, to the end of the conversion. Outside that window va is being
 reset and holds no charge that counts.
+
+With --back-to-back the data file holds two free-running conversions, the
+first of -vd from reset and the second of vd, and each code is read just
+after its own rising edge of valid. The differential input is read where
+sample falls, as the samplers open.
 """
 
 import math
@@ -31,6 +36,9 @@ SUB_ARRAY_TOPS = ("v(xadc.va_p)", "v(xadc.va_n)")
 REQUIRED = ["time", "v(vdd)", "v(vref_src)", "v(vcm_src)", "i(vdd)", "i(vref)",
             "i(vcm)", "v(par_vd)", "v(par_vref)", "v(sample)", "v(valid)"] + \
            list(LATCH_INPUTS) + ["v(d%d)" % bit for bit in range(BITS)]
+
+BACK_TO_BACK_REQUIRED = ["time", "v(vdd)", "v(par_vd)", "v(par_vref)", "v(vinp)", "v(vinn)",
+                         "v(sample)", "v(valid)"] + ["v(d%d)" % bit for bit in range(BITS)]
 
 
 class MeasureError(Exception):
@@ -102,6 +110,16 @@ def ideal_code(vd, vref):
     return min(max(math.floor(vd / lsb) + FULL_SCALE_CODES // 2, 0), FULL_SCALE_CODES - 1)
 
 
+def read_code(columns, when, threshold):
+    code = 0
+    for bit in range(BITS):
+        level = value_at(columns["time"], columns["v(d%d)" % bit], when)
+        if abs(level - threshold) < 0.25 * threshold:
+            raise MeasureError("data bit %d is at %.3f V, neither 0 nor 1" % (bit, level))
+        code |= (level > threshold) << bit
+    return code
+
+
 def measure(columns, sub_array=False):
     time = columns["time"]
     threshold = 0.5 * columns["v(vdd)"][0]
@@ -117,13 +135,7 @@ def measure(columns, sub_array=False):
     start, stop = starts[0], ends[0]
 
     # output code
-    read_time = stop + READ_DELAY
-    code = 0
-    for bit in range(BITS):
-        level = value_at(time, columns["v(d%d)" % bit], read_time)
-        if abs(level - threshold) < 0.25 * threshold:
-            raise MeasureError("data bit %d is at %.3f V, neither 0 nor 1" % (bit, level))
-        code |= (level > threshold) << bit
+    code = read_code(columns, stop + READ_DELAY, threshold)
     ideal = ideal_code(columns["v(par_vd)"][0], columns["v(par_vref)"][0])
 
     # power of every bench source, positive when the source delivers it
@@ -157,22 +169,62 @@ def measure(columns, sub_array=False):
     return figures
 
 
+def measure_back_to_back(columns):
+    time = columns["time"]
+    threshold = 0.5 * columns["v(vdd)"][0]
+    vd, vref = columns["v(par_vd)"][0], columns["v(par_vref)"][0]
+
+    # both conversion windows
+    starts = rising_edges(time, columns["v(sample)"], threshold)
+    if not starts:
+        raise MeasureError("sample never rises")
+    ends = [edge for edge in rising_edges(time, columns["v(valid)"], threshold) if edge > starts[0]]
+    if len(ends) != 2:
+        raise MeasureError("valid rises %d times after the first sample, not twice" % len(ends))
+    falls = falling_edges(time, columns["v(sample)"], threshold)
+    windows = ((starts[0], ends[0]), (ends[0], ends[1]))
+
+    figures = {}
+    for name, (start, stop), level in zip(("first", "second"), windows, (-vd, vd)):
+        releases = [edge for edge in falls if start < edge < stop]
+        if len(releases) != 1:
+            raise MeasureError("sample falls %d times in the %s conversion, not once"
+                               % (len(releases), name))
+        code = read_code(columns, stop + READ_DELAY, threshold)
+        ideal = ideal_code(level, vref)
+        figures[name + "_code"] = code
+        figures[name + "_ideal_code"] = ideal
+        figures[name + "_code_error_lsb"] = code - ideal
+        figures[name + "_input_v"] = (value_at(time, columns["v(vinp)"], releases[0])
+                                      - value_at(time, columns["v(vinn)"], releases[0]))
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+
+
 def main(argv):
     arguments = argv[1:]
     sub_array = "--va" in arguments
-    arguments = [word for word in arguments if word != "--va"]
-    if len(arguments) > 1:
-        print("usage: converter_post.py [--va] [converter.dat]", file=sys.stderr)
+    back_to_back = "--back-to-back" in arguments
+    arguments = [word for word in arguments if word not in ("--va", "--back-to-back")]
+    if len(arguments) > 1 or (sub_array and back_to_back):
+        print("usage: converter_post.py [--va | --back-to-back] [FILE.dat]", file=sys.stderr)
         return 2
-    path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "converter.dat")
-    required = REQUIRED + list(SUB_ARRAY_TOPS) if sub_array else REQUIRED
+    default = "back_to_back.dat" if back_to_back else "converter.dat"
+    path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
     try:
-        figures = measure(read_table(path, required), sub_array)
+        if back_to_back:
+            figures = measure_back_to_back(read_table(path, BACK_TO_BACK_REQUIRED))
+        else:
+            required = REQUIRED + list(SUB_ARRAY_TOPS) if sub_array else REQUIRED
+            figures = measure(read_table(path, required), sub_array)
     except (OSError, MeasureError) as error:
         print("converter_post: %s" % error, file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+    print_figures(figures)
     return 0
 
 

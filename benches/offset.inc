@@ -1,10 +1,12 @@
 * ------------------------------------------------------------------------
-* offset.inc  comparator offset bisection, shared by the offset benches
+* offset.inc  comparator offset search, shared by the offset benches
 * ------------------------------------------------------------------------
 
-* The control section reads the input at 269 ns and the decision at 320 ns.
+* The input steps 13 ns after the top-plate reset opens, and the strobe
+* follows 80 ns later, eight time constants of a preamplifier stage at
+* ss_cold. Each run ends 30 ns after the strobe.
 .param vd=0
-.param tstep=70n tstrobe=270n
+.param tstep=40n tstrobe=120n
 .csparam shift_v={pa1_shift}
 
 * ------------------------------------------------------------------------
@@ -21,70 +23,74 @@ set num_threads=1
 save v(comp) v(vdd) v(inp) v(inn)
 
 * ------------------------------------------------------------------------
-* Bracket
+* Search
 * ------------------------------------------------------------------------
-* The bracket is wider than the specification's limit, and an offset
-* outside it prints 1000 mV.
-set lo = -4e-3
-set hi = 4e-3
-set repeat_failed = 0
-
-* ------------------------------------------------------------------------
-* Bisection, 8 mV down to 31 uV
-* ------------------------------------------------------------------------
-repeat 8
-  let mid = ($lo + $hi)/2
-  set mid = "$&mid"
-  alterparam vd = $mid
+* The first run decides at zero. Later runs step away from zero on the
+* side the decisions point to, to 0.5, 1.5, 3.5 and 7.5 mV, until two
+* runs decide apart, and then bisect between them down to 31.25 uV. Both
+* final ends are runs that decided as the search left them. An offset
+* beyond 7.5 mV leaves one end unrun and prints 1000 mV. Values live in
+* variables, because reset clears vectors.
+set ends = ( 0.5e-3 1.5e-3 3.5e-3 7.5e-3 )
+set probe = 0
+set lo_run = 0
+set hi_run = 0
+set done = 0
+set runs = ( )
+while $done eq 0
+  alterparam vd = $probe
   reset
-  tran 0.1n 320n
+  tran 0.1n 150n
+  set runs = ( $runs x )
+  let vdiff = v(inp) - v(inn)
+  meas tran vin_strobe find vdiff at=119n
   let last = length(v(comp)) - 1
   if v(comp)[last] gt 0.5*v(vdd)[last]
-    set hi = $mid
+    set hi = $probe
+    set vin_high = "$&vin_strobe"
+    set hi_run = 1
+    set toward = -1
   else
-    set lo = $mid
+    set lo = $probe
+    set vin_low = "$&vin_strobe"
+    set lo_run = 1
+    set toward = 1
+  end
+
+  let both = $lo_run*$hi_run
+  if both ne 0
+    let width = $hi - $lo
+    if width le 47e-6
+      set done = 1
+    else
+      let mid = ($lo + $hi)/2
+      set probe = "$&mid"
+    end
+  else
+    if $#ends eq 0
+      set done = 1
+    else
+      let next = $toward*$ends[1]
+      set probe = "$&next"
+      shift ends
+    end
   end
 end
 
 * ------------------------------------------------------------------------
-* Repeat both ends
-* ------------------------------------------------------------------------
-* Both ends must decide as the bisection left them. An offset beyond the
-* bracket leaves one end where it started, deciding the wrong way, so it
-* fails the figure like any run that disagrees. The figure is the
-* top-plate difference at the strobe, which leaves out what the reset
-* gates injected on release because that charge belongs to the DAC.
-* vos_step_mv is the bottom-plate step itself.
-alterparam vd = $lo
-reset
-tran 0.1n 320n
-let last = length(v(comp)) - 1
-if v(comp)[last] gt 0.5*v(vdd)[last]
-  set repeat_failed = 1
-end
-let vdiff = v(inp) - v(inn)
-meas tran vin_low find vdiff at=269n
-set vin_low = "$&vin_low"
-
-alterparam vd = $hi
-reset
-tran 0.1n 320n
-let last = length(v(comp)) - 1
-if v(comp)[last] lt 0.5*v(vdd)[last]
-  set repeat_failed = 1
-end
-let vdiff = v(inp) - v(inn)
-meas tran vin_high find vdiff at=269n
-set vin_high = "$&vin_high"
-
-* ------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------
-let vos_step_mv = 500*($lo + $hi)
-let vos_mv = 500*($vin_low + $vin_high) - 1000*shift_v
-if $repeat_failed ne 0
-  let vos_mv = 1000
+* vos_mv is the top-plate difference at the strobe, which leaves out what
+* the reset gates injected on release because that charge belongs to the
+* DAC. vos_step_mv is the bottom-plate step itself.
+let vos_step_mv = 1000
+let vos_mv = 1000
+let both = $lo_run*$hi_run
+if both ne 0
+  let vos_step_mv = 500*($lo + $hi)
+  let vos_mv = 500*($vin_low + $vin_high) - 1000*shift_v
 end
+echo "offset search: $#runs runs"
 echo "vos_step_mv = $&vos_step_mv"
 echo "vos_mv = $&vos_mv"
 .endc

@@ -46,6 +46,13 @@ vbn1 bn1 0 dc {vref} ac 0
 vbn0 bn0 0 dc {vref} ac 0
 vbnt bnt 0 dc {vref} ac 0
 
+* With its reset off, va_n floats up to vdd in the operating point on the
+* leakage of the pfet's drain, which would size the bridge against a reset
+* junction biased as it never is in operation. 1 Gohm to each side's bit-0
+* level holds va there, some 300 times above va's reactance at 100 kHz.
+rvap va_p 0      1g
+rvan va_n vref   1g
+
 .control
 set num_threads=1
 let frequency = 100k

@@ -108,7 +108,33 @@ Fix: the bench keeps its 0.1 ns step (0.34 mV on that sample, within
 and by dropping the two bracket runs, because the repeat of both ends
 already fails an offset outside the bracket. A sample takes about 21 s.
 
-3.2 Noise bench lost its operating point at -40 °C
+3.2 Offset search too slow for CI
+---------------------------------
+
+With both DAC variants in CI the offset bench and its users (offset_shift,
+the model and the agreement bench) took about 150 of the 326 CPU minutes
+of a whole CI run on commit 6ef07dc, at ten 320 ns transients a sample. A
+linear estimate from the latch inputs was tried first, to place the
+bisection. On six samples at tt the latch inputs crossed zero at 0.02 to
+0.04 mV while the decisions changed at -0.14 to 0.36 mV, because the
+latch's own offset, up to 16 mV at its inputs, dominates what PA1 and PA2
+leave. The estimate therefore saved no decisions.
+
+Fix: the bench keeps its 0.1 ns step and its 31.25 µV resolution, and
+saves runs and time instead. The search decides at zero first and then
+steps out to 0.5, 1.5, 3.5 and 7.5 mV until two runs decide apart, so an
+offset within 0.5 mV takes six runs. The figure is read from the two runs
+that end the search rather than from two repeats. The input steps 13 ns
+after the top-plate reset opens and the strobe follows 80 ns later, eight
+time constants of a stage at ss_cold, and each run lasts 150 ns. On 30
+samples of the binary variant at three corners and 10 of the split
+variant at ff_hot (``signoff sim ... offset --samples 10``, old bench and
+new), 38 read the same bin and the same vos_mv within 0.2 µV. Two read
+the neighbouring bin, and a sweep of the input in 2 µV steps around their
+thresholds found each threshold within 4 µV of a bin edge and moved by
+4 µV or less. A sample takes about 8 s in place of 22 s.
+
+3.3 Noise bench lost its operating point at -40 °C
 --------------------------------------------------
 
 The comparator's noise is taken from ``.noise`` with S1 and S2 open, as they
@@ -147,10 +173,9 @@ charge.
 
 Fix: every switch of the split DAC cell is an nfet of 0.42/1 and an lvt
 pfet of 1/0.35, so a falling plate moves no faster than a rising one. In
-the same exchange the floating plates now stay within 0.05 V of vss and va
-no longer undershoots its final level. The rows va_low and va_high hold va
-within 0.15 V beyond its reset level from release to the end of every
-conversion.
+the CI run of commit 6ef07dc va stayed between -0.061 V and 1.253 V from
+release to the end of every conversion at every corner. The rows va_low and
+va_high hold it within 0.15 V beyond the 0 V to 1.2 V range.
 
 4.2 Main-array weights moved by top-plate wiring
 ------------------------------------------------

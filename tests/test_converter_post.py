@@ -164,3 +164,63 @@ def test_va_not_printed_without_option(tmp_path):
     code, figures = run(write_table(tmp_path / "plain.dat", 582, 0.165234,
                                     va=((0, -0.5, 5 * PERIOD),)))
     assert code == 0 and "va_min_v" not in figures
+
+
+def write_back_to_back(path, first_code, second_code, vd, stop=25 * PERIOD + 200e-9, drop=None):
+    # conversions start at 1 and 13 periods, the input steps at 12.6 and
+    # each word appears with valid at 13 and 25 periods
+    names = list(converter_post.BACK_TO_BACK_REQUIRED)
+    if drop:
+        names.remove(drop)
+    rows = []
+    steps = 4000
+    for index in range(steps + 1):
+        time = stop * index / steps
+        cycle = time / PERIOD
+        sample = VDD if any(start <= cycle < start + 1 for start in (1, 13, 25)) else 0.0
+        valid = VDD if any(start <= cycle < start + 1 for start in (13, 25)) else 0.0
+        word = second_code if cycle >= 25 else first_code if cycle >= 13 else 0
+        level = vd if cycle >= 12.6 else -vd
+        values = {"time": time, "v(vdd)": VDD, "v(par_vd)": vd, "v(par_vref)": 1.2,
+                  "v(vinp)": 0.6 + level / 2, "v(vinn)": 0.6 - level / 2,
+                  "v(sample)": sample, "v(valid)": valid}
+        values.update({"v(d%d)" % bit: VDD if (word >> bit) & 1 else 0.0 for bit in range(10)})
+        rows.append(" ".join("%.9g" % values[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("vd, first, second", [(1.151953, (21, 20), (1001, 1003)),
+                                               (-1.151953, (1002, 1003), (22, 20))])
+def test_back_to_back_order_of_codes(tmp_path, vd, first, second):
+    code, figures = run(write_back_to_back(tmp_path / "b2b.dat", first[0], second[0], vd),
+                        "--back-to-back")
+    assert code == 0
+    assert figures["first_code"] == str(first[0]) and figures["first_ideal_code"] == str(first[1])
+    assert figures["second_code"] == str(second[0]) and figures["second_ideal_code"] == str(second[1])
+    assert figures["first_code_error_lsb"] == str(first[0] - first[1])
+    assert figures["second_code_error_lsb"] == str(second[0] - second[1])
+    assert float(figures["first_input_v"]) == pytest.approx(-vd, abs=1e-3)
+    assert float(figures["second_input_v"]) == pytest.approx(vd, abs=1e-3)
+
+
+def test_back_to_back_one_valid_edge_fails(tmp_path):
+    path = write_back_to_back(tmp_path / "short.dat", 21, 1001, 1.151953, stop=20 * PERIOD)
+    code, figures = run(path, "--back-to-back")
+    assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("column", ["v(vinn)", "v(d0)"])
+def test_back_to_back_missing_column_fails(tmp_path, column):
+    path = write_back_to_back(tmp_path / "column.dat", 21, 1001, 1.151953, drop=column)
+    code, figures = run(path, "--back-to-back")
+    assert code != 0 and not figures
+
+
+def test_back_to_back_cut_line_fails(tmp_path):
+    path = write_back_to_back(tmp_path / "cut.dat", 21, 1001, 1.151953)
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:-3])
+    path.write_text("\n".join(lines) + "\n")
+    code, figures = run(path, "--back-to-back")
+    assert code != 0 and not figures

@@ -1,0 +1,36 @@
+jabsar converter, a conversion straight after one of the opposite full scale
+* ------------------------------------------------------------------------
+* back_to_back.sp  two free-running conversions, controller in d_cosim
+* ------------------------------------------------------------------------
+.include cells/jabsar_adc.spice
+.include cells/jabsar_comparator.spice
+
+.include benches/converter.inc
+.include benches/back_to_back.inc
+
+* ------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------
+xadc vdd 0 vref vcm vinp vinn ibias sample strobe
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp jabsar_adc
+
+* The top plates, the PA2 inputs (Cos1) and the latch inputs (Cos2) are
+* written to trace a residue of the first conversion into the second.
+.control
+set num_threads=1
+save v(vdd) v(par_vd) v(par_vref) v(vinp) v(vinn) v(sample) v(valid) v(comp)
++ v(xadc.top_p) v(xadc.top_n)
++ v(xadc.xcomparator.in2p) v(xadc.xcomparator.in2n)
++ v(xadc.xcomparator.latp) v(xadc.xcomparator.latn)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 0.5n 10.6u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata back_to_back.dat v(vdd) v(par_vd) v(par_vref) v(vinp) v(vinn)
++ v(sample) v(valid) v(comp) v(xadc.top_p) v(xadc.top_n)
++ v(xadc.xcomparator.in2p) v(xadc.xcomparator.in2n)
++ v(xadc.xcomparator.latp) v(xadc.xcomparator.latn)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end

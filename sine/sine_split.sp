@@ -1,0 +1,33 @@
+jabsar split-DAC converter, one word of a coherent sine converted from reset
+* ------------------------------------------------------------------------
+* sine_split.sp  split-DAC converter on a moving sine input
+* ------------------------------------------------------------------------
+.include cells/jabsar_split_adc.spice
+.include cells/jabsar_comparator.spice
+
+.include benches/converter.inc
+.include sine/sine.inc
+
+* ------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------
+xadc vdd 0 vref vcm ainp ainn ibias sample strobe
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp jabsar_split_adc
+
+.control
+set num_threads=1
+save v(vdd) v(vref_src) v(vcm_src) i(vdd) i(vref) i(vcm) v(par_vd) v(par_vref)
++ v(par_index) v(par_time) v(vinp_src) v(vinn_src) v(vinp) v(vinn) v(ainp) v(ainn)
++ v(xadc.xcomparator.latp) v(xadc.xcomparator.latn)
++ v(sample) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 0.5n 5.6u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata sine.dat v(vdd) v(vref_src) v(vcm_src) i(vdd) i(vref) i(vcm)
++ v(par_vd) v(par_vref) v(par_index) v(par_time) v(sample) v(valid)
++ v(vinp_src) v(vinn_src) v(vinp) v(vinn) v(ainp) v(ainn)
++ v(xadc.xcomparator.latp) v(xadc.xcomparator.latn)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end
