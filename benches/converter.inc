@@ -4,6 +4,11 @@
 
 * The including deck places the converter as xadc, on the nets below.
 
+* KLU solves the whole converter's matrix about a third faster than the
+* default solver and reads the same codes. .noise decks keep the default,
+* which KLU breaks.
+.option klu
+
 * ------------------------------------------------------------------------
 * Supplies and references
 * ------------------------------------------------------------------------

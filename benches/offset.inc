@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------
 
 * The input steps 13 ns after the top-plate reset opens, and the strobe
-* follows 80 ns later, eight time constants of a preamplifier stage at
-* ss_cold. Each run ends 30 ns after the strobe.
+* follows 80 ns later. Against the 200 ns wait of the half-cycle, that moved
+* no sample's threshold by more than 4 uV, an eighth of the resolution.
+* Each run ends 30 ns after the strobe.
 .param vd=0
 .param tstep=40n tstrobe=120n
 .csparam shift_v={pa1_shift}

@@ -5,6 +5,10 @@
 * The including deck drives sample high at 20 ns for one clock cycle and
 * strobes once at 540 ns, with jabsar_timing loaded by its real blocks.
 
+* KLU solves the loaded timing cell's matrix about a fifth faster than the
+* default solver and reads the same times.
+.option klu
+
 .control
 set num_threads=1
 tran 0.1n 600n

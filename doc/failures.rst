@@ -115,24 +115,28 @@ With both DAC variants in CI the offset bench and its users (offset_shift,
 the model and the agreement bench) took about 150 of the 326 CPU minutes
 of a whole CI run on commit 6ef07dc, at ten 320 ns transients a sample. A
 linear estimate from the latch inputs was tried first, to place the
-bisection. On six samples at tt the latch inputs crossed zero at 0.02 to
-0.04 mV while the decisions changed at -0.14 to 0.36 mV, because the
-latch's own offset, up to 16 mV at its inputs, dominates what PA1 and PA2
-leave. The estimate therefore saved no decisions.
+bisection. On two mismatch samples at tt the latch inputs crossed zero at
+0.02 and 0.04 mV, while the decisions changed between 0 and 0.3 mV on one
+and above 0.34 mV on the other, where the latch inputs already stood 15 mV
+apart. The latch's own offset dominates what PA1 and PA2 leave, so the
+estimate saved no decisions.
 
 Fix: the bench keeps its 0.1 ns step and its 31.25 µV resolution, and
 saves runs and time instead. The search decides at zero first and then
 steps out to 0.5, 1.5, 3.5 and 7.5 mV until two runs decide apart, so an
 offset within 0.5 mV takes six runs. The figure is read from the two runs
 that end the search rather than from two repeats. The input steps 13 ns
-after the top-plate reset opens and the strobe follows 80 ns later, eight
-time constants of a stage at ss_cold, and each run lasts 150 ns. On 30
+after the top-plate reset opens and the strobe follows 80 ns later, in
+place of 200 ns, and each run lasts 150 ns. On 30
 samples of the binary variant at three corners and 10 of the split
 variant at ff_hot (``signoff sim ... offset --samples 10``, old bench and
 new), 38 read the same bin and the same vos_mv within 0.2 µV. Two read
 the neighbouring bin, and a sweep of the input in 2 µV steps around their
 thresholds found each threshold within 4 µV of a bin edge and moved by
-4 µV or less. A sample takes about 8 s in place of 22 s.
+4 µV or less, away from zero in both. PA2 is then a little short of its
+final level at the strobe, which reads an offset up to about 1.5 % large,
+22 µV at the ±1.5 mV limit and below the resolution. A sample takes about
+8 s in place of 22 s.
 
 3.3 Noise bench lost its operating point at -40 °C
 --------------------------------------------------
