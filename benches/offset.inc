@@ -27,12 +27,12 @@ save v(comp) v(vdd) v(inp) v(inn)
 * Search
 * ------------------------------------------------------------------------
 * The first run decides at zero. Later runs step away from zero on the
-* side the decisions point to, to 0.5, 1.5, 3.5 and 7.5 mV, until two
-* runs decide apart, and then bisect between them down to 31.25 uV. Both
-* final ends are runs that decided as the search left them. An offset
-* beyond 7.5 mV leaves one end unrun and prints 1000 mV. Values live in
-* variables, because reset clears vectors.
-set ends = ( 0.5e-3 1.5e-3 3.5e-3 7.5e-3 )
+* side the decisions point to, to 0.25, 0.75, 1.75, 3.75 and 7.75 mV,
+* until two runs decide apart, and then bisect between them down to
+* 31.25 uV. Both final ends are runs that decided as the search left them.
+* An offset beyond 7.75 mV leaves one end unrun and prints 1000 mV. Values
+* live in variables, because reset clears vectors.
+set ends = ( 0.25e-3 0.75e-3 1.75e-3 3.75e-3 7.75e-3 )
 set probe = 0
 set lo_run = 0
 set hi_run = 0

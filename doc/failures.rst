@@ -49,6 +49,29 @@ Fix: the Makefile builds in an empty folder, renames whatever library vlnggen
 leaves to ``build/jabsar_sar.so``, and fails when there is none. The converter
 post-processing fails a run in which valid never rises.
 
+1.4 Routed controller failed licon.8a
+-------------------------------------
+
+A check of the flow's final GDS (6_final.gds of ``bash flow/run_flow.sh``)
+in Magic's full rules read 68 licon.8a errors, two in each of the 34
+placed sky130_fd_sc_hd__clkdlybuf4s15_1 cells that buffer the ports. The
+flow merges the standard cells from its own copy of the library GDS, whose
+clkdlybuf4s15_1 encloses two poly contacts by 0.05 to 0.07 µm on the sides
+where licon.8a asks for 0.08 µm. The kit's copy of the same cell has the
+corrected poly and contacts, and a test layout of that cell alone, and of
+rows placed as the flow places them, read the errors with the flow's copy
+and none with the kit's. The flow's own KLayout deck checks metal only, and
+the kit's KLayout deck with its front-end rules passes the flow's geometry,
+because it accepts a short stretch of one side over the gate stripe, so
+neither saw them.
+
+Fix: flow/config.mk merges the kit's cell GDS in place of the flow's copy,
+and writes every pin on its drawn metal as well, because the pin shapes of
+the flow's layer map alone left the met3 of one port 0.7 µm short of the die
+edge (three m3.6 errors in the kit's KLayout deck). The routed design, its
+timing and its power are unchanged, and Magic's full rules read no error on
+the final GDS.
+
 2 Comparator
 ============
 
@@ -123,9 +146,12 @@ estimate saved no decisions.
 
 Fix: the bench keeps its 0.1 ns step and its 31.25 µV resolution, and
 saves runs and time instead. The search decides at zero first and then
-steps out to 0.5, 1.5, 3.5 and 7.5 mV until two runs decide apart, so an
-offset within 0.5 mV takes six runs. The figure is read from the two runs
-that end the search rather than from two repeats. The input steps 13 ns
+steps out to 0.25, 0.75, 1.75, 3.75 and 7.75 mV until two runs decide
+apart, and bisects between them on the same 31.25 µV grid, so an offset
+within 0.25 mV takes five runs and one within 0.75 mV seven (5.4 on
+average over the 30 samples of the binary variant at tt). The figure is
+read from the two runs that end the search rather than from two
+repeats. The input steps 13 ns
 after the top-plate reset opens and the strobe follows 80 ns later, in
 place of 200 ns, and each run lasts 150 ns. On 30
 samples of the binary variant at three corners and 10 of the split
@@ -136,7 +162,9 @@ thresholds found each threshold within 4 µV of a bin edge and moved by
 4 µV or less, away from zero in both. PA2 is then a little short of its
 final level at the strobe, which reads an offset up to about 1.5 % large,
 22 µV at the ±1.5 mV limit and below the resolution. A sample takes about
-8 s in place of 22 s.
+8 s in place of 22 s. The steps were 0.5, 1.5, 3.5 and 7.5 mV at first, and
+the present ones read the same figure on all 60 samples of the binary
+variant at tt and the split variant at ff_hot with 10 % fewer runs.
 
 3.3 Noise bench lost its operating point at -40 °C
 --------------------------------------------------
