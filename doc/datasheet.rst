@@ -154,9 +154,9 @@ switches are at least 2 ns at every corner (section 5).
 5 Electrical characteristics
 ============================
 
-The figures below come from one ``bash .ci/run`` in a fresh clone of commit 2bb27e1 of the
-project on 2026-12-23, which runs ``signoff run signoff/jabsar.toml``, unless
-a row names another run. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
+The figures below come from one ``bash .ci/run`` in a fresh clone of commit
+2ca2e18 of the project on 2026-12-24, which runs ``signoff run`` on every
+configuration in signoff/, unless a row names another run. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
 -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low).
 The source column says what was simulated: *extracted core* is the drawn
 comparator from its layout, *transistors* is the whole converter with the
@@ -189,6 +189,19 @@ with parameters from block runs at that corner.
      -
      - ±2 LSB
      - transistors (converter)
+   * - Code error of codes 20 and 1003, each converted straight after the
+       other
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ±2 LSB
+     - transistors (back_to_back)
+   * - ENOB, 64-word coherent sine at 96.875 kHz, each word from reset
+     - 10.01 bit (model 9.99 bit)
+     -
+     -
+     -
+     - transistors and model (make sine)
    * - ENOB, 4096 points, 99.56 kHz, -0.1 dBFS, worst of five DAC mismatch
        seeds
      - 9.93 bit
@@ -272,11 +285,17 @@ to 53.4 µW.
      - Limit
      - Source (bench)
    * - Input offset after storage, 30 mismatch samples
-     - -0.17 to 0.47 mV
+     - -0.17 to 0.50 mV
      - -0.20 to 0.52 mV
      - -0.20 to 0.50 mV
      - ±1.5 mV
      - extracted core (offset)
+   * - Input offset of the drawn core alone, no mismatch drawn
+     - 0.138 mV
+     - 0.108 mV
+     - 0.137 mV
+     - ±0.5 mV
+     - extracted core (offset, comparator.toml)
    * - Input offset with ±0.9 mV on PA1 during storage, 30 samples a sign
      -
      - -0.20 to 0.52 mV
@@ -440,6 +459,267 @@ core.
    Recovery of the comparator from a -1.2 V decision to a +0.9 mV input, on
    the first run of the resolve bench (a 400 ns interval).
 
+.. figure:: datasheet_sine.png
+
+   Spectra of a 64-word coherent sine at 96.875 kHz and -0.1 dBFS at tt,
+   each word converted from reset on transistors (left) and in the model on
+   the same words (right), for both variants (``make sine`` on commit
+   a798cb4, doc/sine.rst).
+
 .. figure:: jabsar_comparator_layout.png
 
    Comparator core layout, 44.92 µm × 60.49 µm.
+
+7 Split-DAC variant
+===================
+
+The split variant has the same pins, controller, timing and comparator core,
+and converts with the same transfer. Each side samples onto a main array of
+32 MIM units of 2.5 µm × 2.5 µm (bits 9 to 5 and a terminating unit) and
+resolves bits 4 to 0 on a sub-array of 31 units behind a bridge capacitor.
+The sub-array holds its bit-0 level while sampling (p at vss, n at vref),
+and its top plate va is reset to the same level, so it holds no charge at
+release. The arrays of both sides, the bridges and the va resets are one
+drawn cell, jabsar_split_array, of 6513 µm².
+
+The figures below come from the same CI run, ``signoff run
+signoff/jabsar_split.toml`` and ``signoff run signoff/split_array.toml``,
+with the array and the comparator core simulated from their extracted
+layouts and the DAC cells, samplers and timing from their schematics.
+
+7.1 Converter
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source (bench)
+   * - Code error, eight held inputs from 2 % to 98 % of full scale
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ±2 LSB
+     - transistors (converter)
+   * - Code error under mismatch, 5 samples, codes 31, 32, 511, 512, 991
+       and 992
+     - 0 LSB
+     - 0 LSB
+     -
+     - ±2 LSB
+     - transistors (converter)
+   * - Code error of codes 20 and 1003, each converted straight after the
+       other
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ±2 LSB
+     - transistors (back_to_back)
+   * - ENOB, 64-word coherent sine at 96.875 kHz, each word from reset
+     - 10.06 bit (model 9.96 bit)
+     -
+     -
+     -
+     - transistors and model (make sine)
+   * - ENOB, 4096 points, 99.56 kHz, -0.1 dBFS, worst of five DAC mismatch
+       seeds
+     - 9.86 bit
+     - 9.85 bit
+     - 9.80 bit
+     - ≥ 9.0 bit (9.5 stretch)
+     - model (model)
+   * - SFDR, same record
+     - 77.4 dB
+     - 76.3 dB
+     - 76.3 dB
+     -
+     - model (make linearity)
+   * - DNL, ramp histogram of 32 hits a code
+     - -0.34 to +0.19 LSB
+     - -0.50 to +0.16 LSB
+     - -0.22 to +0.25 LSB
+     -
+     - model (make linearity)
+   * - INL, end-point fit
+     - -0.29 to +0.32 LSB
+     - -0.37 to +0.31 LSB
+     - -0.33 to +0.30 LSB
+     -
+     - model (make linearity)
+   * - Model code minus transistor code, eight held inputs
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ±1 LSB
+     - model and transistors (agreement)
+   * - Power from vdd, vref, vcm and ibias
+     - 34.9 to 35.3 µW
+     -
+     -
+     - ≤ 250 µW
+     - transistors (converter)
+   * - Lowest and highest va from release to the end of a conversion
+     - -0.060 V, 1.250 V
+     - -0.055 V, 1.248 V
+     - -0.061 V, 1.253 V
+     - ≥ -0.15 V, ≤ 1.35 V
+     - transistors (converter)
+   * - Off current of the va resets, va at code 31 and 0.15 V beyond vss
+       and vref
+     -
+     -
+     - 0.215 nA
+     - ≤ 0.5 nA
+     - extracted array (va_leak)
+
+The DNL, INL and SFDR come from ``make linearity`` of 2026-12-23
+(doc/linearity_split.rst). The DNL's largest step sits at the MSB carry,
+where unit mismatch acts most (0.18 % a unit, about 0.32 LSB at 1 sigma).
+With the controller's 12.5 µW from the flow the split variant draws
+47.8 µW at most.
+
+7.2 Comparator on the split top plates
+--------------------------------------
+
+The comparator benches load the core with the split array's top plates and
+reset gates, about 0.5 pF a side against 9.5 pF in the binary variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source (bench)
+   * - Input offset after storage, top-plate difference, 30 mismatch
+       samples
+     - -0.10 to 0.50 mV
+     - -0.14 to 0.49 mV
+     - -0.07 to 0.52 mV
+     - ±1.5 mV
+     - extracted core and array (offset)
+   * - Input offset after storage, input-referred, the same samples
+     - -0.30 to 0.52 mV
+     - -0.33 to 0.48 mV
+     - -0.30 to 0.55 mV
+     - ±1.5 mV
+     - extracted core and array (offset)
+   * - Input offset with ±0.9 mV on PA1 during storage, 30 samples a sign
+     -
+     - -0.13 to 0.50 mV
+     -
+     - ±1.5 mV
+     - extracted core and array (offset_shift)
+   * - PA1 gain
+     - 19.08 dB
+     - 18.59 dB
+     - 19.02 dB
+     - ≥ 15 dB
+     - extracted core (preamp)
+   * - PA2 gain
+     - 19.00 dB
+     - 18.56 dB
+     - 18.90 dB
+     - ≥ 15 dB
+     - extracted core (preamp)
+   * - Net load conductance, each stage
+     - 9.60 µS
+     - 11.45 µS
+     - 8.65 µS
+     - > 0
+     - extracted core (preamp)
+   * - Resolve time, 0.9 mV after full scale of the other sign
+     - 105.9 ns
+     - 105.1 ns
+     - 107.2 ns
+     - ≤ 200 ns
+     - extracted core (resolve)
+   * - Input noise of a decision (estimate)
+     - 128.3 µV
+     - 112.5 µV
+     - 144.9 µV
+     - ≤ 300 µV
+     - extracted core (model)
+   * - Peak of the latch inputs over a conversion
+     - 1.506 V
+     - 1.538 V
+     - 1.475 V
+     - ≤ 1.98 V
+     - transistors (converter)
+
+7.3 Sampler, DAC, array and timing
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source (bench)
+   * - Spread of R_on·C over 0 V to 1.2 V, worst main bit
+     - 0.15 ns
+     - 0.83 ns
+     - 0.09 ns
+     - ≤ 1.5 ns
+     - schematic (sampler)
+   * - Top-plate reset R_on at vcm
+     - 118.7 Ω
+     - 623.5 Ω
+     - 83.9 Ω
+     - ≤ 1.2 kΩ
+     - schematic (reset)
+   * - Shortest release step
+     - 4.36 ns
+     - 6.96 ns
+     - 3.27 ns
+     - ≥ 2 ns
+     - schematic (timing)
+   * - Sampler to bottom-plate switch gap
+     - 3.63 ns
+     - 4.65 ns
+     - 3.08 ns
+     - ≥ 2 ns
+     - schematic (timing)
+   * - Worst main-array bit weight error, top held
+     - 0.028 LSB
+     - 0.024 LSB
+     - 0.034 LSB
+     - ≤ 0.25 LSB
+     - extracted array (split_array)
+   * - Worst sub-array bit weight or 31-to-32 step error, top held
+     - 0.019 LSB
+     - 0.128 LSB
+     - 0.170 LSB
+     - ≤ 0.25 LSB
+     - extracted array (split_array)
+
+7.4 Curves
+----------
+
+The curves below are drawn by doc/plot_datasheet.py from the split
+variant's model runs at tt of ``make linearity`` of 2026-12-23.
+
+.. figure:: datasheet_split_spectrum.png
+
+   Output spectrum of the split variant's model at tt, worst DAC mismatch
+   seed.
+
+.. figure:: datasheet_split_linearity.png
+
+   DNL and INL of the split variant's model at tt.
+
+.. figure:: jabsar_split_array_layout.png
+
+   Split array layout, both sides, 112.20 µm × 58.05 µm.

@@ -218,10 +218,71 @@ findings are carried in its plan only.
        the offset budget reached 1.54 mV against ±1.5 mV.
      - serious
      - 2.5 µm × 2.5 µm units (0.38 pF at cap low).
-     - comparator_offset on the split array's fixture at every corner
+     - comparator_offset_input, the input-referred offset on the split
+       array's fixture at every corner (row 22)
    * - 21
      - Back-to-back single-shot conversions take 14 cycles, not 13,
        because a start held high is first seen at the edge after valid.
      - minor
      - 14 cycles (171 kS/s) quoted for back-to-back conversions.
      - not built yet
+
+3 Split variant as built
+========================
+
+The split variant of commit 6ef07dc was reviewed after it was signed off.
+Its CI was repeated on a fresh clone and one conversion at ff_hot was
+plotted through va, the latch inputs and valid. The table below gives each
+case with its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The variant's comparator_offset row judges the top-plate difference,
+       which leaves out the top resets' injection and the attenuation that
+       row 20 budgets. A sample at 1.2 mV there would be about 1.63 mV at
+       the input.
+     - serious
+     - An own row on the input-referred offset, the bottom-plate step at
+       the decision, with the same samples and corners.
+     - comparator_offset_input at every corner, -0.33 to +0.55 mV in the CI
+       run of 2ca2e18
+   * - 23
+     - va_reset_leak held va inside the rails, where the off resets leak
+       least, while the converter takes va_p below vss and va_n above vref.
+       The array bench left va_n without a DC path, so the bridge was sized
+       with the n reset's junction at a bias that it never has.
+     - minor
+     - The va_leak bench adds operating points 0.15 V beyond vss and vref,
+       the limits of va_low and va_high, and the array bench holds each va
+       at its bit-0 level through 1 GΩ, as the model's DAC block run does.
+     - va_reset_leak at ff_hot, 0.215 nA with va_p 0.15 V below vss in the CI
+       run of 2ca2e18; main_weight_error and sub_weight_error
+   * - 24
+     - Every converter bench converted once from reset, while in the chip
+       each free-running conversion follows another, whose residues stay on
+       the top plates, va, Cos1, Cos2 and the latch.
+     - serious
+     - A row on each variant: codes 20 and 1003, each converted straight
+       after a conversion of the other.
+     - back_to_back at every corner on both variants, 0 LSB in the CI run of
+       2ca2e18
+   * - 25
+     - CI took 51 minutes and 326 CPU minutes on 8 cores, and 103 minutes
+       where it landed, against the 30-minute aim. The layout fault alone
+       ran 60 mismatch runs two at a time for 12 minutes.
+     - serious
+     - A shorter offset search at the same step and resolution
+       (doc/failures.rst, section 3.2), the layout fault on an own row of
+       the drawn core in its own configuration, KLU for the converter and
+       timing decks, and the configurations run side by side with the DAC
+       fault alone in its configuration.
+     - CI time and per-bench CPU time in the README: 26 min 6 s and 202 CPU
+       minutes on a fresh clone of 2ca2e18

@@ -96,7 +96,7 @@ The table below compares the two variants.
 |---|---|---|
 | Capacitors a side | 1024 units of 9.25 fF | 32 main and 31 sub-array units of 14.0 fF, and Cb |
 | Capacitance at top | about 9.5 pF | about 0.5 pF |
-| Top-plate reset at vcm, ss_cold | nfet 120/0.15 and pfet 60/0.35 (81 Ω) | nfet 16/0.15 and pfet 8/0.35 (under 1.2 kΩ) |
+| Top-plate reset at vcm, ss_cold | nfet 120/0.15 and pfet 60/0.35 (81 Ω) | nfet 16/0.15 and pfet 8/0.35 (624 Ω) |
 | Bottom-plate switches | scaled with each bit | nfet 0.42/1 and lvt pfet 1/0.35 on every bit |
 | kT/C referred to the input | 29 µV | about 150 µV |
 | MIM area, both sides, with the dummy ring | about 21 000 µm² | 6513 µm² drawn |
@@ -243,23 +243,28 @@ typical from OpenSTA's default activity.
 
 ## 7 Results
 
+### 7.1 Binary variant
+
 The figures below come from one run of `bash .ci/run` in a fresh clone of
-commit 2bb27e1 on 2026-12-23 with an empty HOME, which calls
-`signoff run signoff/comparator.toml` and `signoff run signoff/jabsar.toml`.
-Both ended SIGNOFF PASS. The figures are read from the runs' per-corner values
+commit 2ca2e18 on 2026-12-24 with an empty HOME, which runs `signoff run`
+on signoff/comparator.toml, jabsar.toml, jabsar_split.toml and
+split_array.toml side by side. All four ended SIGNOFF PASS. The figures are
+read from the runs' per-corner values
 (spec/values.csv) and, for the model's own parameters, from the model bench's
 log. The comparator core is simulated from its extracted layout in every bench
 that contains it, and the DAC, sampler and timing cells from their schematics
 with estimated wire loads. The schematic figures of the comparator rows come
 from `signoff sim signoff/jabsar.toml BENCH --corner C --schematic` runs of the
-same benches (offset with `--samples 30`). Corners are tt (1.8 V, 27 °C),
+same benches (offset with `--samples 30`) on commit 2bb27e1, before the
+benches' shared parts moved into include files, and were not repeated. Corners are tt (1.8 V, 27 °C),
 ss_cold (ss, 1.62 V, −40 °C, res and cap high) and ff_hot (ff, 1.98 V, 85 °C,
 res and cap low). doc/datasheet.rst gives the same figures as a datasheet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| comparator_offset, 30 samples | ±1.5 mV | −0.17 to 0.47 mV | −0.20 to 0.52 mV | −0.20 to 0.50 mV | offset | extracted core |
-| | | −0.23 to 0.27 mV | −0.26 to 0.24 mV | −0.30 to 0.36 mV | offset | schematic |
+| comparator_offset, 30 samples | ±1.5 mV | −0.17 to 0.50 mV | −0.20 to 0.52 mV | −0.20 to 0.50 mV | offset | extracted core |
+| | | −0.23 to 0.27 mV | −0.26 to 0.24 mV | −0.30 to 0.36 mV | offset of 2bb27e1 | schematic |
+| core_offset (comparator.toml), no mismatch drawn | ±0.5 mV | 0.138 mV | 0.108 mV | 0.137 mV | offset | extracted core alone |
 | comparator_offset_shift, ±0.9 mV on PA1, 30 samples each | ±1.5 mV | | −0.20 to 0.52 mV | | offset_shift | extracted core |
 | preamp1_gain | ≥ 15 dB | 19.22 dB | 18.66 dB | 19.23 dB | preamp | extracted core |
 | | | 19.23 dB | 18.67 dB | 19.24 dB | preamp | schematic |
@@ -273,6 +278,7 @@ res and cap low). doc/datasheet.rst gives the same figures as a datasheet.
 | conversion_typical, conversion (eight inputs) | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | converter | transistors |
 | conversion_mismatch, 5 samples, 10 inputs | ±2 LSB | 0 LSB | 0 LSB | | converter | transistors |
 | latch_input_peak | ≤ 1.98 V | 1.506 V | 1.539 V | 1.474 V | converter | transistors |
+| back_to_back, codes 20 and 1003, each straight after the other | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | back_to_back | transistors |
 | power | ≤ 250 µW | 38.2 to 40.9 µW | | | converter | transistors |
 | enob, worst of five DAC mismatch seeds | ≥ 9.0 bit | 9.93 bit | 9.94 bit | 9.92 bit | model | model |
 | enob_stretch | ≥ 9.5 bit | 9.93 bit | 9.94 bit | 9.92 bit | model | model |
@@ -291,7 +297,9 @@ The eight held inputs convert to their ideal codes (20, 160, 301, 441, 582,
 722, 863 and 1003) at all three corners, each from the reset state, on the
 transistors and in the model alike. The ten inputs of conversion_mismatch
 (the held inputs and codes 511 and 512) convert to their ideal codes in all
-five samples at tt and ss_cold. The power row is judged at tt on the
+five samples at tt and ss_cold. In every back_to_back run the first
+conversion, from reset, and the second, of the opposite full scale, both
+read their ideal codes. The power row is judged at tt on the
 transistors. The flow puts the controller at 12.5 µW at typical with
 OpenSTA's default activity, which brings the block to 53.4 µW at most. The
 flow rows are timed with the ss −40 °C 1.60 V library (setup) and the ff
@@ -301,7 +309,7 @@ a logic simulation has no analog corner.
 The model's parameters at tt, ss_cold and ff_hot were: comparator offset
 0.138, 0.108 and 0.137 mV, amplifying-state noise 87.9, 77.1 and 99.0 µV,
 top-plate capacitance outside the array 363, 370 and 370 fF a side, and a
-largest sampler τ of 0.41, 1.07 and 0.29 ns. `make linearity` (doc/linearity.rst,
+largest sampler τ (any bit) of 0.47, 1.29 and 0.30 ns. `make linearity` (doc/linearity.rst,
 2026-12-23) read a DNL within −0.13 and +0.16 LSB, an INL within −0.15 and
 +0.16 LSB and no missing code at every corner.
 
@@ -311,47 +319,198 @@ the draws fall on other fingers. Over the 30 samples the extracted offsets
 average 0.03 to 0.05 mV above the schematic's at each corner, and their worst
 case is 0.52 mV against 0.36 mV.
 
-All four planted faults were caught in that run. The table below gives each
+### 7.2 Split variant
+
+The split variant's figures come from the same CI run, `signoff run
+signoff/jabsar_split.toml` and `signoff run signoff/split_array.toml`, both
+SIGNOFF PASS. The array and the comparator core are simulated from their
+extracted layouts, and the DAC cells, samplers and timing from their
+schematics with estimated wire loads.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| comparator_offset, 30 samples | ±1.5 mV | −0.10 to 0.50 mV | −0.14 to 0.49 mV | −0.07 to 0.52 mV | offset | extracted core and array |
+| comparator_offset_input, input-referred, the same samples | ±1.5 mV | −0.30 to 0.52 mV | −0.33 to 0.48 mV | −0.30 to 0.55 mV | offset | extracted core and array |
+| comparator_offset_shift, ±0.9 mV on PA1, 30 samples each | ±1.5 mV | | −0.13 to 0.50 mV | | offset_shift | extracted core and array |
+| preamp1_gain | ≥ 15 dB | 19.08 dB | 18.59 dB | 19.02 dB | preamp | extracted core and array |
+| preamp2_gain | ≥ 15 dB | 19.00 dB | 18.56 dB | 18.90 dB | preamp | extracted core and array |
+| preamp1_conductance, preamp2_conductance | > 0 | 9.60 µS | 11.45 µS | 8.65 µS | preamp | extracted core and array |
+| resolve_time | ≤ 200 ns | 105.9 ns | 105.1 ns | 107.2 ns | resolve | extracted core and array |
+| comparator_noise (estimate) | ≤ 300 µV | 128.3 µV | 112.5 µV | 144.9 µV | model | extracted core |
+| conversion_typical, conversion (eight inputs) | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | converter | transistors |
+| conversion_boundary, 5 samples, codes 31, 32, 511, 512, 991, 992 | ±2 LSB | 0 LSB | 0 LSB | | converter | transistors |
+| latch_input_peak | ≤ 1.98 V | 1.506 V | 1.538 V | 1.475 V | converter | transistors |
+| back_to_back, codes 20 and 1003, each straight after the other | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | back_to_back | transistors |
+| va_low | ≥ −0.15 V | −0.060 V | −0.055 V | −0.061 V | converter | transistors |
+| va_high | ≤ 1.35 V | 1.250 V | 1.248 V | 1.253 V | converter | transistors |
+| power | ≤ 250 µW | 34.9 to 35.3 µW | | | converter | transistors |
+| enob, worst of five DAC mismatch seeds | ≥ 9.0 bit | 9.86 bit | 9.85 bit | 9.80 bit | model | model |
+| enob_stretch | ≥ 9.5 bit | 9.86 bit | 9.85 bit | 9.80 bit | model | model |
+| model_agreement, eight inputs | ±1 LSB | 0 LSB | 0 LSB | 0 LSB | agreement | model and transistors |
+| logic_bench, logic_reset, flow rows | as above | as above | | | logic, flow | the same controller |
+| sampler_tau_spread | ≤ 1.5 ns | 0.15 ns | 0.83 ns | 0.09 ns | sampler | schematic and extracted array |
+| reset_ron | ≤ 1.2 kΩ | 118.7 Ω | 623.5 Ω | 83.9 Ω | reset | schematic |
+| release_step | ≥ 2 ns | 4.36 ns | 6.96 ns | 3.27 ns | timing | schematic and extracted array |
+| closing_order | ≥ 2 ns | 3.63 ns | 4.65 ns | 3.08 ns | timing | schematic and extracted array |
+| va_reset_leak, va at code 31 and 0.15 V beyond vss and vref | ≤ 0.5 nA | | | 0.215 nA | va_leak | extracted array |
+| main_weight_error (split_array.toml) | ≤ 0.25 LSB | 0.028 LSB | 0.024 LSB | 0.034 LSB | split_array | extracted array alone |
+| sub_weight_error (split_array.toml) | ≤ 0.25 LSB | 0.019 LSB | 0.128 LSB | 0.170 LSB | split_array | extracted array alone |
+
+The eight held inputs convert to their ideal codes at all three corners, on
+the transistors and in the model alike, and the six codes either side of
+the first, middle and last sub-array carries convert to their ideal codes
+in all five samples at tt and ss_cold. va stays within 0.07 V of the
+0 V to 1.2 V range from release to the end of every conversion. The
+controller's 12.5 µW brings the split variant to 47.8 µW at most.
+
+The row comparator_offset judges the top-plate difference at the decision,
+as the binary variant's does. comparator_offset_input judges the
+bottom-plate step at the decision, which also counts the top resets'
+injection and the attenuation of the top plates by the comparator's input,
+and is the offset that a converted code sees. The va resets leak most with
+va_p 0.15 V below vss, where the p reset turns round (0.215 nA at ff_hot),
+against 0.006 nA or less at code 31 inside the rails. The array bench now
+holds each va at its bit-0 level through 1 GΩ, as the model's DAC block run
+does, which moved sub_weight_error at ff_hot from 0.172 to 0.170 LSB.
+
+The model's parameters at tt, ss_cold and ff_hot were: comparator offset
+0.141, 0.122 and 0.135 mV, amplifying-state noise 87.9, 77.1 and 99.0 µV,
+top-plate capacitance outside the bit weights 99, 102 and 109 fF a side, and
+a largest sampler τ of 0.41, 1.08 and 0.27 ns. `make linearity`
+(doc/linearity_split.rst, 2026-12-23) read a DNL within −0.50 and +0.25 LSB,
+an INL within −0.37 and +0.32 LSB and no missing code at every corner. The
+largest DNL step sits at the MSB carry, where the main array's unit mismatch
+(0.18 % a unit) acts most.
+
+### 7.3 Planted faults
+
+All six planted faults were caught in that run. The table below gives each
 with the row that failed.
 
-| Fault | Slip | Row and figure |
-|---|---|---|
-| tests/faults/preamp_diode_short.patch | diode loads drawn and listed with four fingers a side | preamp1_conductance −1000 µS (a latched stage) at tt, −8.8 µS or less elsewhere |
-| tests/faults/in2p_along_s2.patch | in2p routed along the S2 control line, DRC and LVS clean | comparator_offset_shift 2.75 mV or more in all 60 runs |
-| tests/faults/dac_bit8_units.patch | bit 8's capacitor line copied from bit 7 with 128 units | enob 2.52 bits at every corner, through the DAC block run |
-| tests/faults/trial_bit_kept.patch | the controller keeps a trial bit when comp is 0 | logic_bench 3337 failures |
+| Fault | Configuration | Slip | Row and figure |
+|---|---|---|---|
+| tests/faults/preamp_diode_short.patch | jabsar_split.toml | diode loads drawn and listed with four fingers a side | preamp1_conductance −1000 µS (a latched stage) at tt, −8.8 µS or less elsewhere |
+| tests/faults/in2p_along_s2.patch | comparator.toml | in2p routed along the S2 control line, DRC and LVS clean | core_offset 3.89 to 5.86 mV at the three corners |
+| tests/faults/dac_bit8_units.patch | jabsar.toml | bit 8's capacitor line copied from bit 7 with 128 units | enob 2.52 bit at every corner, through the DAC block run |
+| tests/faults/trial_bit_kept.patch | jabsar_split.toml | the controller keeps a trial bit when comp is 0 | logic_bench 3337 failures |
+| tests/faults/split_reset_narrow.patch | jabsar_split.toml | the split DAC's top-plate reset nfet drawn at a tenth of its width | reset_ron 5465 Ω at ss_cold |
+| tests/faults/bridge_plain_unit.patch | split_array.toml | the bridge drawn and listed as a plain unit, leaving out va's parasitic | sub_weight_error 0.86 to 1.20 LSB at the three corners |
+
+The in2p fault is a slip in the drawn core, so it is caught in the core's
+own configuration by core_offset, the core's offset with no mismatch drawn,
+in three short runs. It was caught before by comparator_offset_shift, which
+took 60 mismatch runs. The comparator and controller faults are planted in
+jabsar_split.toml, because both variants share the core and the
+controller, and the faults of one configuration share its cores, so the DAC
+fault, which runs the model bench at every corner, stands alone in
+jabsar.toml and runs its corners side by side.
+
+### 7.4 Crossings
 
 `make crossings` runs each block's bench at seven crossings of the supply,
-temperature and passive ranges, outside CI, and writes doc/crossings.rst. In
-its run of 2026-12-23 every row was met. The closest figures were a resolve
-time of 118.7 ns at ss, 1.62 V and 85 °C, a shortest release step of 2.66 ns
-and closing order of 2.36 ns at ff, 1.98 V and −40 °C, a reset R_on of 81.4 Ω
-at ss_cold with res and cap low, and a latch input peak of 1.54 V at fs,
-1.62 V and −40 °C. The model and flow benches were not part of that run.
+temperature and passive ranges, outside CI, for both variants, and writes
+doc/crossings.rst and doc/crossings_split.rst. In the binary variant's run
+of 2026-12-23, made before the split variant existed, every row was met.
+The closest figures were a resolve time of 118.7 ns at ss, 1.62 V and
+85 °C, a shortest release step of 2.66 ns and closing order of 2.36 ns at
+ff, 1.98 V and −40 °C, a reset R_on of 81.4 Ω at ss_cold with res and cap
+low, and a latch input peak of 1.54 V at fs, 1.62 V and −40 °C. In the split
+variant's run of 2026-12-23 every row was met as well. Its closest figures
+were a resolve time of 117.3 ns at ss, 1.62 V and 85 °C, a shortest release
+step of 2.68 ns and closing order of 2.28 ns at ff, 1.98 V and −40 °C, a
+reset R_on of 624 Ω at ss_cold with res and cap low, a latch input peak of
+1.54 V at fs, 1.62 V and −40 °C, and a lowest va of −0.076 V at ff_hot with
+res and cap high. The model and flow benches were not part of either run.
+Both runs used the offset bench as it was before the shorter search of
+doc/failures.rst, section 3.2, and had no back_to_back bench, and were not
+repeated since.
+
+### 7.5 Sine on transistors
+
+`make sine` converts a coherent sine of 64 words at 31/64 of the sample
+rate (96.875 kHz, −0.1 dBFS) on transistors at tt for each variant, each
+word in its own run from the reset state while the input keeps moving, so
+every word follows a full-scale step of the bottom plates, which is the
+worst case for the sampler. The model converts the same 64 words with the
+block runs of tt. The run of 2026-12-24 on commit a798cb4 (doc/sine.rst,
+7 min 51 s of wall time and 54 CPU minutes) read the figures below.
+
+| Variant | Netlist | ENOB | SINAD | SFDR | Delay of the sampling instants |
+|---|---|---|---|---|---|
+| binary | transistors | 10.01 bit | 62.0 dB | 71.1 dB | +9.2 ns |
+| binary | model | 9.99 bit | 61.9 dB | 71.1 dB | −0.5 ns |
+| split | transistors | 10.06 bit | 62.3 dB | 71.0 dB | +19.7 ns |
+| split | model | 9.96 bit | 61.7 dB | 70.2 dB | −0.3 ns |
+
+The transistor and model ENOBs agree within 0.1 bit. An ideal quantiser
+reads 9.72 to 10.48 bit on 64 words, depending on where they fall on the
+sine, so the record can separate neither variant from an ideal converter.
+Single codes differ by up to 3 LSB (binary) and 7 LSB (split), because the
+transistors hold the input when the top-plate reset opens, about 21 ns
+after the fall of sample less the input network's lag, while the model
+holds it at the fall of sample. The transistor runs carry no noise, since
+ngspice's devices are silent in transient.
 
 ## 8 Simulation time
 
-The table below gives the CPU time of one run of each bench at tt (ss_cold
-for offset_shift, whose row runs there only), measured with `/usr/bin/time`
-around `signoff sim`, with other runs side by side on this 8-core machine.
-The CI run above took 28 min 53 s of wall time and 167 CPU minutes, of which
-`signoff run signoff/jabsar.toml` spent 1065 s on its rows and 646 s on the
-four planted faults.
+The CI run of section 7 took 26 min 6 s of wall time and 202 CPU minutes
+(user and system time of `time bash .ci/run`) on this 8-core machine,
+against the 30-minute aim of the specification and 240 CPU minutes. The
+same run of commit 6ef07dc took 50 min 53 s and 326 CPU minutes on a fresh
+clone, and 103 minutes where it landed. `.ci/run` runs the four
+configurations side by side, the binary variant on five cores and the split
+variant on four (`signoff run -j`), the drawn blocks on one each, and
+`make test` beside them. `signoff run signoff/jabsar.toml` spent 1472 s on
+its rows and 80 s on its planted fault, and jabsar_split.toml 1513 s and
+39 s. The CPU time stays about the same on a smaller machine, so two cores
+would take about 100 minutes.
 
-| Bench | One run | Runs in a whole sign-off | CPU total, scaled from that run |
-|---|---|---|---|
-| converter | 27 s | 124 | 56 min |
-| agreement | 57 s (block runs, one conversion and the model) | 24 | 23 min |
-| offset | 22 s a sample | 90 | 33 min |
-| offset_shift | 21 s a sample | 60, and 60 for the in2p fault | 43 min |
-| model | 75 s (block runs, five DAC seeds, five 4096-point records) | 3, and 3 for the DAC fault | 7.5 min |
-| resolve | 101 s | 3 | 5 min |
-| flow | 93 s | 1 | 1.6 min |
-| timing | 33 s | 3 | 1.6 min |
-| reset | 9 s | 3 | 0.5 min |
-| preamp | 5 s | 3, 3 in comparator.toml and 3 for the diode fault | 0.8 min |
-| logic | 3 s | 1, and 1 for the controller fault | 0.1 min |
-| sampler | 1.3 s | 3 | 0.1 min |
+Five changes brought the time down without dropping a row, corner, sample
+or input. The offset search takes five to seven runs of 150 ns a sample in
+place of ten of 320 ns, at the same 0.1 ns step and 31.25 µV resolution
+(doc/failures.rst, section 3.2). The layout fault of the core is caught by
+an own row of the core in comparator.toml in three runs, in place of 60
+mismatch runs of comparator_offset_shift. The converter, back-to-back and
+timing decks solve with KLU, which read the same codes and moved the power
+by 0.02 µW and va by 0.15 mV at most (CI runs of d7f962c and aa5d77d), and
+the converter runs end at 5.5 µs, 83 ns after valid rises, in place of
+5.6 µs.
+The configurations run side by side, and the DAC fault, which runs the
+model at every corner, stands alone in its configuration, so its corners
+run side by side too.
+
+The table below gives the CPU time (user and system) of one run of each
+bench at tt, measured with `/usr/bin/time` around `signoff sim` on this
+machine with one other such measurement beside it, after the CI run of
+2ca2e18, the runs of each bench in one CI, and the CPU minutes of those
+runs, scaled from the one run. The last two columns give the one run of the
+binary variant and the CPU minutes of binary and split variant in the CI
+run of 6ef07dc, read from its run folders. Signoff's own checks (DRC, LVS,
+extraction), the builds of the planted faults and `make test` take the
+rest.
+
+| Bench | One run, binary / split | Runs in CI, binary / split | CPU minutes | One run at 6ef07dc | CPU minutes at 6ef07dc |
+|---|---|---|---|---|---|
+| converter | 18.1 s / 17.7 s | 124 / 84 | 62 | 27 s | 53 + 32 |
+| agreement | 32.5 s / 32.2 s (block runs, one conversion, the model) | 24 / 24 | 26 | 57 s | 23 + 28 |
+| offset | 8.3 s / 8.6 s a sample | 90 / 90, and 6 in comparator.toml | 27 | 22 s a sample | 35 + 44 |
+| offset_shift | 8.2 s / 8.7 s a sample | 60 / 60 | 17 | 21 s a sample | 24 + 30, and 24 for the in2p fault |
+| back_to_back | 27.5 s / 26.6 s | 6 / 6 | 5.5 | | |
+| resolve | 126 s / 129 s | 3 / 3 | 13 | 101 s | 5 + 7 |
+| model | 73 s / 83 s (block runs, five DAC seeds, five records) | 3 and 3 for the DAC fault / 3 | 11 | 75 s | 4 + 5 |
+| flow | 129 s / 132 s | 1 / 1 | 4.4 | 93 s | |
+| timing | 32.8 s / 31.9 s | 3 / 3 | 3.2 | 33 s | 2 + 2 |
+| reset | 13.7 s / 9.4 s | 3 / 3 and 3 for the reset fault | 1.6 | 9 s | |
+| preamp | 7.2 s / 8.3 s | 3 / 3 and 3 for the diode fault, and 3 in comparator.toml | 1.5 | 5 s | |
+| logic | 3.9 s | 1 / 1 and 1 for the controller fault | 0.2 | 3 s | |
+| sampler | 2.7 s / 4.9 s | 3 / 3 | 0.4 | 1.3 s | |
+| split_array | 2.2 s | 3 and 3 for the bridge fault | 0.2 | | |
+| va_leak | 2.1 s | 1 | 0.0 | | |
+
+The one-run figures of the benches that did not change (resolve, flow,
+reset, preamp, sampler) read 25 to 110 % above those measured at 6ef07dc,
+which shows how much one run's time varies on this machine from one
+measurement to the next. The CI times above are those of whole runs.
 
 ## 9 Using the project
 
@@ -372,17 +531,38 @@ locked rows), comparator.toml and split_array.toml (the drawn blocks).
 | `make layout-plot` | renders both layouts into doc/jabsar_comparator_layout.png and doc/jabsar_split_array_layout.png |
 | `make crossings` | runs the benches of both variants at the crossings of the ranges and writes doc/crossings.rst and doc/crossings_split.rst |
 | `make linearity` | runs the model bench of both variants at every corner and a ramp histogram of the model, and writes doc/linearity.rst and doc/linearity_split.rst |
+| `make sine` | converts a 64-word coherent sine at 31/64 of the sample rate on transistors at tt for both variants, each word from reset in its own run, and in the model on the same words, and writes doc/sine.rst and doc/datasheet_sine.png |
 | `make datasheet-plots` | redraws the datasheet's curves from fresh runs into doc/datasheet_*.png |
 | `make test` | the measurement tests, the controller's RTL testbench, lint of the controller and the model, the synthesis check, and the d_cosim bit-order check |
-| `bash .ci/run` | builds from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test` |
+| `bash .ci/run` | builds from source, runs `signoff run` on each configuration in signoff/ side by side and prints their logs in turn, prints signoff/pending and runs `make test` |
 
 ## 10 Open items
 
-signoff/pending is empty: every row of the specification is built and met.
-Three checks of the routed controller lie outside the flow bench and were
-not made in full. The flow's KLayout deck checks the metal layers only, so
-the rule npc.2 near the one conb_1 cell is not checked. A single check of the
-flow's final GDS in Magic's full rules, run by hand, reported 68 licon.8a
-errors at the top level, which were not examined. The flow's `make lvs` fails
-as installed and was not used. The split-capacitor DAC that the specification
-names for later is not begun.
+signoff/pending is empty: every row of the specification is built and met
+in both variants, and so are the variants' own rows. Three checks of the
+routed controller lie outside the flow bench and were not made in full.
+The flow's KLayout deck checks the metal layers only, so the front-end
+rules are not checked in CI. Run by hand on 2026-12-24, Magic's full rules
+read no error on the final GDS of the flow bench of commit b0c096e. On a
+copy of the flow with the same settings, the kit's KLayout decks with their
+front-end rules read no error either, npc.2 near the one conb_1 cell
+included, which Magic cannot check because it drops the drawn NPC layer.
+Before those settings Magic read 68 licon.8a errors in the flow's own copy
+of a port buffer cell, which the flow now takes from the kit
+(doc/failures.rst, section 1.4). Antenna and density rules were not run on
+the routed controller. The flow's `make lvs` fails as installed and was not used.
+
+The split variant's DAC cells, samplers and timing are simulated from their
+schematics with estimated wire loads, as in the binary variant, and only its
+capacitor array is drawn. Its sub-array step at the 32-code boundaries moves
+by about ±0.15 LSB over the capacitor corners, because the bridge carries
+wiring capacitance that does not follow the MIM's corner.
+
+The model holds the input at the fall of sample, while the transistors hold
+it when the top-plate reset opens, so its sampling instants lead the
+transistors' by about 9 ns (binary) and 20 ns (split) at tt. The held
+inputs of the agreement row do not see this, and a constant delay does not
+change the ENOB, but a model code of a fast input can differ from the
+transistors' by a few LSB (section 7.5). The crossings of section 7.4 were
+not repeated with the present offset bench or with the back_to_back bench.
+The single-shot mode with power-down is planned and reviewed but not begun.
