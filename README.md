@@ -462,8 +462,10 @@ configurations side by side, the binary variant on five cores and the split
 variant on four (`signoff run -j`), the drawn blocks on one each, and
 `make test` beside them. `signoff run signoff/jabsar.toml` spent 1472 s on
 its rows and 80 s on its planted fault, and jabsar_split.toml 1513 s and
-39 s. The CPU time stays about the same on a smaller machine, so two cores
-would take about 100 minutes.
+39 s. A second run on a fresh clone of c68bd1b, which changes only the
+documents, read the same figures in 22 min 20 s and 170 CPU minutes. The
+CPU time stays about the same on a smaller machine, so two cores would
+take about 100 minutes.
 
 Five changes brought the time down without dropping a row, corner, sample
 or input. The offset search takes five to seven runs of 150 ns a sample in
