@@ -2,12 +2,13 @@
 # test_enob.py  known answers for the ENOB script
 # ------------------------------------------------------------------------
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
+
+import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -31,10 +32,7 @@ def write_codes(path, codes):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(ROOT / "model/enob.py")] + [str(a) for a in arguments],
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, figures
+    return scripts.run_script("model/enob.py", *arguments)
 
 
 # ------------------------------------------------------------------------

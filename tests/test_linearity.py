@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------
 # test_linearity.py  known answers for the DNL and INL script
 # ------------------------------------------------------------------------
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
+
+import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -30,10 +31,7 @@ def write_codes(path, codes):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(ROOT / "model/linearity.py")] + [str(a) for a in arguments],
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, figures
+    return scripts.run_script("model/linearity.py", *arguments)
 
 
 # ------------------------------------------------------------------------

@@ -2,12 +2,13 @@
 # test_spectrum.py  known answers for the 64-word sine record
 # ------------------------------------------------------------------------
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
+
+import scripts
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sine"))
@@ -30,10 +31,7 @@ def quantise(values):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(ROOT / "sine/spectrum.py")] + [str(a) for a in arguments],
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result.returncode, figures
+    return scripts.run_script("sine/spectrum.py", *arguments)
 
 
 # ------------------------------------------------------------------------
