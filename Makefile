@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 
 BUILD      := build
-RTL        := rtl/jabsar_sar.sv
+RTL        := rtl/jabsar_sar.sv rtl/jabsar_clock_gate.sv
 RTL_COSIM  := rtl/jabsar_sar_cosim.sv
 LIBRARY    := $(BUILD)/jabsar_sar.so
 RTL_BENCH  := tests/rtl/jabsar_sar_tb.sv
@@ -122,7 +122,11 @@ layout-plot: $(LAYOUT) $(SPLIT_ARRAY)
 # ------------------------------------------------------------------------
 
 # read_slang turns an incomplete always_comb into a loop rather than a latch,
-# so the synthesis check asserts both a clean check and no latch cell.
+# so the synthesis check asserts both a clean check and no latch cell. With
+# SYNTHESIS defined the clock gate is the kit's latch cell, which the liberty
+# file declares as a blackbox, so it is not counted as an inferred latch.
+CELL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 test-rtl: $(RTL_BENCH) $(RTL)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/rtl/jabsar_sar_tb.vvp $(RTL_BENCH) $(RTL)
@@ -130,7 +134,8 @@ test-rtl: $(RTL_BENCH) $(RTL)
 	verilator --lint-only -Wall $(RTL)
 	verilator --lint-only -Wall --top-module jabsar_sar_cosim $(RTL_COSIM) $(RTL)
 	verilator --lint-only -Wall --top-module jabsar_model model/jabsar_model.sv $(RTL)
-	yosys -q -p "read_slang $(RTL); synth -top jabsar_sar; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*"
+	yosys -q -p "read_liberty -lib $(CELL_LIBERTY); read_slang -D SYNTHESIS $(RTL); synth -top jabsar_sar; \
+	    check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*"
 
 test: test-python test-rtl test-cosim
 

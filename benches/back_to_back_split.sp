@@ -6,12 +6,13 @@ jabsar split-DAC converter, a conversion straight after one of the opposite full
 .include cells/jabsar_comparator.spice
 
 .include benches/converter.inc
+.include benches/free_running.inc
 .include benches/back_to_back.inc
 
 * ------------------------------------------------------------------------
 * Converter
 * ------------------------------------------------------------------------
-xadc vdd 0 vref vcm vinp vinn ibias sample strobe
+xadc vdd 0 vref vcm vinp vinn ibias sample strobe bias_en
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp jabsar_split_adc
 

@@ -2,7 +2,9 @@
 * converter.inc  supplies, held input, clock and controller of a conversion
 * ------------------------------------------------------------------------
 
-* The including deck places the converter as xadc, on the nets below.
+* The including deck places the converter as xadc, on the nets below, and
+* drives single, start and ibias: free_running.inc for the free-running
+* mode, single_shot.inc for the single-shot mode.
 
 * KLU solves the whole converter's matrix about a third faster than the
 * default solver and reads the same codes. .noise decks keep the default,
@@ -19,8 +21,6 @@ Cref     vref     0  100n
 Vcm      vcm_src  0  {vcm}
 Rcm      vcm_src  vcm 100
 Ccm      vcm      0  10n
-Ibias    vdd      ibias 2u
-Rbias    vdd      ibias 10meg
 
 * ------------------------------------------------------------------------
 * Held differential input
@@ -48,22 +48,23 @@ Vrst     rst_n 0 pulse(0 {vdd} 200n 1n 1n 1 2)
 .model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model sar        d_cosim simulation="$ROOT/build/jabsar_sar.so" delay=0.1n
 
-* The output vector is {sample, strobe, dac_p[9:0], data[9:0], valid}. The
-* n-side bits are the inverted p-side bits, taken at the bridge.
-abridge_in  [clk rst_n comp] [clk_d rst_n_d comp_d] to_digital
-acontroller [clk_d rst_n_d comp_d]
+* The output vector is {sample, strobe, dac_p[9:0], data[9:0], valid, busy,
+* bias_en}. The n-side bits are the inverted p-side bits, taken at the
+* bridge, and so is bias_en_b, which gates the bench's bias generator.
+abridge_in  [clk rst_n comp single start] [clk_d rst_n_d comp_d single_d start_d] to_digital
+acontroller [clk_d rst_n_d comp_d single_d start_d]
 + [sample_d strobe_d
 +  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
-+  d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d] sar
++  d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d busy_d bias_en_d] sar
 abridge_out
 + [sample_d strobe_d
 +  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 +  ~dp9_d ~dp8_d ~dp7_d ~dp6_d ~dp5_d ~dp4_d ~dp3_d ~dp2_d ~dp1_d ~dp0_d
-+  d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d]
++  d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d valid_d busy_d bias_en_d ~bias_en_d]
 + [sample strobe
 +  dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 +  dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid] to_analog
++  d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid busy bias_en bias_en_b] to_analog
 
 * output pin loads
 Cd9 d9 0 10f
@@ -77,3 +78,4 @@ Cd2 d2 0 10f
 Cd1 d1 0 10f
 Cd0 d0 0 10f
 Cvalid valid 0 10f
+Cbusy  busy  0 10f

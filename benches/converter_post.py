@@ -20,6 +20,17 @@ With --back-to-back the data file holds two free-running conversions, the
 first of -vd from reset and the second of vd, and each code is read just
 after its own rising edge of valid. The differential input is read where
 sample falls, as the samplers open.
+
+With --single the data file holds two single-shot conversions, the first
+of vd after a long idle and the second of -vd straight after it. Each
+code is read as above. The bias node is read at the end of each wake
+cycle, just before sample rises, and compared with its settled value at
+the end of the same conversion, just before valid rises and the bias is
+switched off. The switch controls are checked at every point while idle
+and in both wake cycles: S1, S2 and the top-plate reset closed, the
+samplers open and the bottom-plate switches enabled. Idle power is averaged over the end of the run, which must
+begin well after the last valid, from the currents into the block's pins:
+vdd, vref and vcm at their pin voltages, and ibias as drawn from vdd.
 """
 
 import math
@@ -39,6 +50,23 @@ REQUIRED = ["time", "v(vdd)", "v(vref_src)", "v(vcm_src)", "i(vdd)", "i(vref)",
 
 BACK_TO_BACK_REQUIRED = ["time", "v(vdd)", "v(par_vd)", "v(par_vref)", "v(vinp)", "v(vinn)",
                          "v(sample)", "v(valid)"] + ["v(d%d)" % bit for bit in range(BITS)]
+
+# switch controls while idle and in the wake cycle, and the level each holds
+IDLE_SWITCHES = {"v(xadc.s1)": 1, "v(xadc.s2)": 1, "v(xadc.rst)": 1, "v(xadc.trk)": 0,
+                 "v(xadc.en)": 1}
+# idle from this long after the start of the run
+IDLE_FROM = 1e-6
+
+SINGLE_REQUIRED = ["time", "v(vdd)", "v(vref)", "v(vcm)", "i(vdd)", "i(vrefpin)", "i(vcmpin)",
+                   "i(vpin)", "v(par_vd)", "v(par_vref)", "v(vinp)", "v(vinn)", "v(ibias)",
+                   "v(busy)", "v(sample)", "v(valid)"] + list(IDLE_SWITCHES) + \
+                  ["v(d%d)" % bit for bit in range(BITS)]
+
+# bias read this long before the edges of sample and valid
+BIAS_LEAD = 3e-9
+# idle window at the end of the run, and its least distance from valid
+IDLE_WINDOW = 2.5e-6
+IDLE_SETTLE = 2e-6
 
 
 class MeasureError(Exception):
@@ -200,6 +228,90 @@ def measure_back_to_back(columns):
     return figures
 
 
+def worst(values):
+    """The value of largest magnitude, the first of equals."""
+    if not values:
+        raise MeasureError("no value to pick a worst from")
+    return max(values, key=abs)
+
+
+def measure_single(columns):
+    time = columns["time"]
+    threshold = 0.5 * columns["v(vdd)"][0]
+    vd, vref = columns["v(par_vd)"][0], columns["v(par_vref)"][0]
+
+    # both conversion windows
+    starts = rising_edges(time, columns["v(sample)"], threshold)
+    ends = rising_edges(time, columns["v(valid)"], threshold)
+    if len(starts) != 2 or len(ends) != 2:
+        raise MeasureError("sample rises %d times and valid %d times, not twice each"
+                           % (len(starts), len(ends)))
+    if not starts[0] < ends[0] < starts[1] < ends[1]:
+        raise MeasureError("sample and valid do not alternate")
+    falls = falling_edges(time, columns["v(sample)"], threshold)
+
+    figures = {}
+    deviations = []
+    for name, start, stop, level in zip(("first", "second"), starts, ends, (vd, -vd)):
+        releases = [edge for edge in falls if start < edge < stop]
+        if len(releases) != 1:
+            raise MeasureError("sample falls %d times in the %s conversion, not once"
+                               % (len(releases), name))
+        code = read_code(columns, stop + READ_DELAY, threshold)
+        ideal = ideal_code(level, vref)
+        figures[name + "_code"] = code
+        figures[name + "_ideal_code"] = ideal
+        figures[name + "_code_error_lsb"] = code - ideal
+        figures[name + "_input_v"] = (value_at(time, columns["v(vinp)"], releases[0])
+                                      - value_at(time, columns["v(vinn)"], releases[0]))
+
+        # bias at the end of the wake cycle against its settled value
+        woken = value_at(time, columns["v(ibias)"], start - BIAS_LEAD)
+        settled = value_at(time, columns["v(ibias)"], stop - BIAS_LEAD)
+        if settled <= 0:
+            raise MeasureError("the bias node sits at %.3g V in the %s conversion" % (settled, name))
+        deviation = 100.0 * (woken - settled) / settled
+        figures[name + "_bias_v"] = settled
+        figures[name + "_wake_error_pct"] = deviation
+        deviations.append(deviation)
+    figures["wake_error_pct"] = worst(deviations)
+
+    # switch controls while idle and waking, each point a check
+    wakes = rising_edges(time, columns["v(busy)"], threshold)
+    if len(wakes) != 2 or not (wakes[0] < starts[0] and ends[0] < wakes[1] < starts[1]):
+        raise MeasureError("busy rises %d times, not once before each conversion" % len(wakes))
+    windows = [(IDLE_FROM, starts[0]), (ends[0] + READ_DELAY, starts[1]),
+               (ends[1] + READ_DELAY, time[-1])]
+    checked = faults = 0
+    for index, when in enumerate(time):
+        if not any(start < when < stop for start, stop in windows):
+            continue
+        for name, closed in IDLE_SWITCHES.items():
+            checked += 1
+            faults += (columns[name][index] > threshold) != bool(closed)
+    if checked == 0:
+        raise MeasureError("no point of the run lies in an idle or wake window")
+    figures["idle_switch_faults"] = faults
+
+    # idle power at the end of the run
+    stop = time[-1]
+    start = stop - IDLE_WINDOW
+    if start - ends[1] < IDLE_SETTLE:
+        raise MeasureError("the run ends %.3g s after the last valid, too soon for the idle window"
+                           % (stop - ends[1]))
+    power = {}
+    for name, volts, amps, sign in (("vdd", "v(vdd)", "i(vdd)", -1.0),
+                                    ("vref", "v(vref)", "i(vrefpin)", 1.0),
+                                    ("vcm", "v(vcm)", "i(vcmpin)", 1.0),
+                                    ("ibias", "v(vdd)", "i(vpin)", 1.0)):
+        delivered = [sign * v * i for v, i in zip(columns[volts], columns[amps])]
+        power[name] = average(time, delivered, start, stop)
+    figures["idle_power_uw"] = 1e6 * sum(abs(value) for value in power.values())
+    for name, value in power.items():
+        figures["idle_power_%s_uw" % name] = 1e6 * value
+    return figures
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
@@ -209,15 +321,20 @@ def main(argv):
     arguments = argv[1:]
     sub_array = "--va" in arguments
     back_to_back = "--back-to-back" in arguments
-    arguments = [word for word in arguments if word not in ("--va", "--back-to-back")]
-    if len(arguments) > 1 or (sub_array and back_to_back):
-        print("usage: converter_post.py [--va | --back-to-back] [FILE.dat]", file=sys.stderr)
+    single = "--single" in arguments
+    arguments = [word for word in arguments if word not in ("--va", "--back-to-back", "--single")]
+    if len(arguments) > 1 or sub_array + back_to_back + single > 1:
+        print("usage: converter_post.py [--va | --back-to-back | --single] [FILE.dat]",
+              file=sys.stderr)
         return 2
-    default = "back_to_back.dat" if back_to_back else "converter.dat"
+    default = ("back_to_back.dat" if back_to_back else
+               "single.dat" if single else "converter.dat")
     path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), default)
     try:
         if back_to_back:
             figures = measure_back_to_back(read_table(path, BACK_TO_BACK_REQUIRED))
+        elif single:
+            figures = measure_single(read_table(path, SINGLE_REQUIRED))
         else:
             required = REQUIRED + list(SUB_ARRAY_TOPS) if sub_array else REQUIRED
             figures = measure(read_table(path, required), sub_array)

@@ -33,7 +33,8 @@ vone   one    0      {vdd}
 * ------------------------------------------------------------------------
 * Timing cell and its loads
 * ------------------------------------------------------------------------
-xtiming vdd 0 sample strobe s1 s1b s2 s2b rst rstb trk trkb en strobe_buf jabsar_timing
+xtiming vdd 0 sample one strobe s1 s1b s2 s2b rst rstb trk trkb en strobe_buf ibias
++ jabsar_timing
 
 * p side holds the MSB trial code, n side its complement
 xsp vdd 0 vinp trk trkb bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt jabsar_sampler

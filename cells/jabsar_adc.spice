@@ -5,14 +5,14 @@
 * the controller's inverted bits (dn) and a terminating unit released to
 * vref, so both top plates move in opposite directions around vcm.
 
-.subckt jabsar_adc vdd vss vref vcm vinp vinn ibias sample strobe
+.subckt jabsar_adc vdd vss vref vcm vinp vinn ibias sample strobe bias_en
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp
 
 * ------------------------------------------------------------------------
 * Switch timing
 * ------------------------------------------------------------------------
-xtiming vdd vss sample strobe s1 s1b s2 s2b rst rstb trk trkb en strobe_buf
+xtiming vdd vss sample bias_en strobe s1 s1b s2 s2b rst rstb trk trkb en strobe_buf ibias
 + jabsar_timing
 
 * ------------------------------------------------------------------------

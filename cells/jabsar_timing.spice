@@ -1,15 +1,19 @@
 * ------------------------------------------------------------------------
 * jabsar_timing.spice  switch release sequencer and strobe buffer
 * ------------------------------------------------------------------------
-.subckt jabsar_timing vdd vss sample strobe s1 s1b s2 s2b rst rstb trk trkb en strobe_buf
+.subckt jabsar_timing vdd vss sample bias_en strobe s1 s1b s2 s2b rst rstb trk trkb en strobe_buf
++ ibias
+
+* Logic pfets are hvt at 1.5 times the width of a standard pfet. A standard pfet at
+* L = 0.15 um leaks about 57 nA/um at ff and 85 C, which the idle block would draw.
 
 * ------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------
 xmi1n    sampleb sample vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmi1p    sampleb sample vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xmi1p    sampleb sample vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 xmi2n    d0     sampleb vss    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xmi2p    d0     sampleb vdd    vdd   sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xmi2p    d0     sampleb vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 
 * ------------------------------------------------------------------------
 * Release chain
@@ -21,84 +25,117 @@ xmd0sn   y0     d0     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=2   
 xmd0sp   y0     d0     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmd0c    vss    y0     vss    vss   sky130_fd_pr__nfet_01v8       w=1.5   l=1.5  ad=0.435  as=0.435  pd=3.58   ps=3.58
 xmd0fn   d1     y0     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmd0fp   d1     y0     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xmd0fp   d1     y0     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 * cell 2
 xmd1sn   y1     d1     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmd1sp   y1     d1     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmd1fn   d2     y1     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmd1fp   d2     y1     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xmd1fp   d2     y1     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 * cell 3
 xmd2sn   y2     d2     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmd2sp   y2     d2     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmd2fn   d3     y2     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmd2fp   d3     y2     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xmd2fp   d3     y2     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 * cell 4
 xmd3sn   y3     d3     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmd3sp   y3     d3     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.42  l=8    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmd3fn   d4     y3     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmd3fp   d4     y3     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xmd3fp   d4     y3     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+
+* ------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------
+* With bias_en low the bias node is held at vss, and hold keeps S1, S2 and the top-plate
+* reset closed. hold is a NOR latch set by power-down and cleared by d3, the sampler's
+* closing edge, so the switches stay closed through the wake cycle and are handed to
+* the sample path only once d0 to d2 have risen. Free-running, the first sample clears
+* whichever state the latch powers up in.
+xmpdn    pd     bias_en vss   vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmpdp    pd     bias_en vdd   vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+xmbpd    ibias  pd     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42 ; long, so it leaks no bias current when off
+xmhan    hold   d3     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmhbn    hold   holdb  vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmhap    holdw  d3     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
+xmhbp    hold   holdb  holdw  vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
+xmhcn    holdb  pd     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmhdn    holdb  hold   vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmhcp    holdx  pd     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
+xmhdp    holdb  hold   holdx  vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 
 * ------------------------------------------------------------------------
 * Complementary drivers
 * ------------------------------------------------------------------------
 * The true output passes a transmission gate where the complement passes an inverter, so
 * both see three stages and switch together. The last two stages are sized for the load.
+* The middle stages are NOR (true) and NAND (complement) gates with hold.
 
 * s1 and s1b
 xms1tn   s1u    vdd    d0     vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms1tp   s1u    vss    d0     vdd   sky130_fd_pr__pfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xms1tp   s1u    vss    d0     vdd   sky130_fd_pr__pfet_01v8_hvt      w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84   ps=1.84
 xms1an   s1v    s1u    vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms1ap   s1v    s1u    vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xms1ahn  s1v    hold   vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xms1ahp  s1w    hold   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62 ; series pair at twice the width
+xms1ap   s1v    s1u    s1w    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 xms1bn   s1     s1v    vss    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xms1bp   s1     s1v    vdd    vdd   sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xms1bp   s1     s1v    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 xms1cn   s1x    d0     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms1cp   s1x    d0     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xms1dn   s1y    s1x    vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms1dp   s1y    s1x    vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xms1cp   s1x    d0     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+xms1dn   s1y    s1x    s1z    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26 ; series pair at twice the width
+xms1dhn  s1z    holdb  vss    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xms1dp   s1y    s1x    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+xms1dhp  s1y    holdb  vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 xms1en   s1b    s1y    vss    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xms1ep   s1b    s1y    vdd    vdd   sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xms1ep   s1b    s1y    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 
 * s2 and s2b
 xms2tn   s2u    vdd    d1     vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms2tp   s2u    vss    d1     vdd   sky130_fd_pr__pfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xms2tp   s2u    vss    d1     vdd   sky130_fd_pr__pfet_01v8_hvt      w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84   ps=1.84
 xms2an   s2v    s2u    vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms2ap   s2v    s2u    vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xms2ahn  s2v    hold   vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xms2ahp  s2w    hold   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
+xms2ap   s2v    s2u    s2w    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 xms2bn   s2     s2v    vss    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xms2bp   s2     s2v    vdd    vdd   sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xms2bp   s2     s2v    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 xms2cn   s2x    d1     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms2cp   s2x    d1     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xms2dn   s2y    s2x    vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xms2dp   s2y    s2x    vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xms2cp   s2x    d1     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+xms2dn   s2y    s2x    s2z    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xms2dhn  s2z    holdb  vss    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xms2dp   s2y    s2x    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+xms2dhp  s2y    holdb  vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 xms2en   s2b    s2y    vss    vss   sky130_fd_pr__nfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xms2ep   s2b    s2y    vdd    vdd   sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xms2ep   s2b    s2y    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 
 * rst and rstb
 xmrsttn  rstu   vdd    d2     vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmrsttp  rstu   vss    d2     vdd   sky130_fd_pr__pfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmrsttp  rstu   vss    d2     vdd   sky130_fd_pr__pfet_01v8_hvt      w=0.63  l=0.15 ad=0.1827 as=0.1827 pd=1.84   ps=1.84
 xmrstan  rstv   rstu   vss    vss   sky130_fd_pr__nfet_01v8       w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
-xmrstap  rstv   rstu   vdd    vdd   sky130_fd_pr__pfet_01v8       w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+xmrstahn rstv   hold   vss    vss   sky130_fd_pr__nfet_01v8       w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
+xmrstahp rstw   hold   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=9     l=0.15 ad=2.61   as=2.61   pd=18.58  ps=18.58
+xmrstap  rstv   rstu   rstw   vdd   sky130_fd_pr__pfet_01v8_hvt      w=9     l=0.15 ad=2.61   as=2.61   pd=18.58  ps=18.58
 xmrstbn  rst    rstv   vss    vss   sky130_fd_pr__nfet_01v8       w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xmrstbp  rst    rstv   vdd    vdd   sky130_fd_pr__pfet_01v8       w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmrstbp  rst    rstv   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=18    l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58
 xmrstcn  rstx   d2     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmrstcp  rstx   d2     vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xmrstdn  rsty   rstx   vss    vss   sky130_fd_pr__nfet_01v8       w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
-xmrstdp  rsty   rstx   vdd    vdd   sky130_fd_pr__pfet_01v8       w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+xmrstcp  rstx   d2     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
+xmrstdn  rsty   rstx   rstz   vss   sky130_fd_pr__nfet_01v8       w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+xmrstdhn rstz   holdb  vss    vss   sky130_fd_pr__nfet_01v8       w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+xmrstdp  rsty   rstx   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58
+xmrstdhp rsty   holdb  vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58
 xmrsten  rstb   rsty   vss    vss   sky130_fd_pr__nfet_01v8       w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xmrstep  rstb   rsty   vdd    vdd   sky130_fd_pr__pfet_01v8       w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmrstep  rstb   rsty   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=18    l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58
 
 * trk and trkb
 xmtrktn  trku   vdd    d3     vss   sky130_fd_pr__nfet_01v8       w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmtrktp  trku   vss    d3     vdd   sky130_fd_pr__pfet_01v8       w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmtrktp  trku   vss    d3     vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
 xmtrkan  trkv   trku   vss    vss   sky130_fd_pr__nfet_01v8       w=5     l=0.15 ad=1.45   as=1.45   pd=10.58  ps=10.58
-xmtrkap  trkv   trku   vdd    vdd   sky130_fd_pr__pfet_01v8       w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58
+xmtrkap  trkv   trku   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=15    l=0.15 ad=4.35   as=4.35   pd=30.58  ps=30.58
 xmtrkbn  trk    trkv   vss    vss   sky130_fd_pr__nfet_01v8       w=24    l=0.15 ad=6.96   as=6.96   pd=48.58  ps=48.58
-xmtrkbp  trk    trkv   vdd    vdd   sky130_fd_pr__pfet_01v8       w=48    l=0.15 ad=13.92  as=13.92  pd=96.58  ps=96.58
+xmtrkbp  trk    trkv   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=72    l=0.15 ad=20.88  as=20.88  pd=144.58 ps=144.58
 xmtrkcn  trkx   d3     vss    vss   sky130_fd_pr__nfet_01v8       w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmtrkcp  trkx   d3     vdd    vdd   sky130_fd_pr__pfet_01v8       w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmtrkcp  trkx   d3     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
 xmtrkdn  trky   trkx   vss    vss   sky130_fd_pr__nfet_01v8       w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmtrkdp  trky   trkx   vdd    vdd   sky130_fd_pr__pfet_01v8       w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmtrkdp  trky   trkx   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
 xmtrken  trkb   trky   vss    vss   sky130_fd_pr__nfet_01v8       w=20    l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58
-xmtrkep  trkb   trky   vdd    vdd   sky130_fd_pr__pfet_01v8       w=40    l=0.15 ad=11.6   as=11.6   pd=80.58  ps=80.58
+xmtrkep  trkb   trky   vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=60    l=0.15 ad=17.4   as=17.4   pd=120.58 ps=120.58
 
 * ------------------------------------------------------------------------
 * Enable
@@ -107,20 +144,20 @@ xmtrkep  trkb   trky   vdd    vdd   sky130_fd_pr__pfet_01v8       w=40    l=0.15
 * switches never close while the sampler is on.
 xmen1    enx    d0     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmen2    enx    d4     vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmep1    enp    d0     vdd    vdd   sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xmep2    enx    d4     enp    vdd   sky130_fd_pr__pfet_01v8       w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xmep1    enp    d0     vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
+xmep2    enx    d4     enp    vdd   sky130_fd_pr__pfet_01v8_hvt      w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62   ps=5.62
 xmenan   eny    enx    vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmenap   eny    enx    vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xmenap   eny    enx    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 xmenbn   en     eny    vss    vss   sky130_fd_pr__nfet_01v8       w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58
-xmenbp   en     eny    vdd    vdd   sky130_fd_pr__pfet_01v8       w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+xmenbp   en     eny    vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58
 
 * ------------------------------------------------------------------------
 * Strobe
 * ------------------------------------------------------------------------
 xmstan   strobex strobe vss    vss   sky130_fd_pr__nfet_01v8       w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmstap   strobex strobe vdd    vdd   sky130_fd_pr__pfet_01v8       w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xmstap   strobex strobe vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1    ps=3.1
 xmstbn   strobe_buf strobex vss    vss   sky130_fd_pr__nfet_01v8       w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmstbp   strobe_buf strobex vdd    vdd   sky130_fd_pr__pfet_01v8       w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmstbp   strobe_buf strobex vdd    vdd   sky130_fd_pr__pfet_01v8_hvt      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * ------------------------------------------------------------------------
 * Wire loads

@@ -112,6 +112,23 @@ benches drive them through.
      - output
      - vdd logic
      - 10 fF load each
+   * - single
+     - input
+     - vdd logic, static
+     - 0 V (free-running) or vdd (single-shot)
+   * - start
+     - input
+     - vdd logic, synchronous to clk
+     - 1 ns edges
+   * - busy
+     - output
+     - vdd logic
+     - 10 fF load
+   * - bias_en
+     - controller output, block input
+     - vdd logic
+     - drives the block and the chip's bias generator, modelled as a pfet
+       mirror from vdd switched by bias_en
 
 4 Operation and timing
 ======================
@@ -150,6 +167,48 @@ lost.
 
 The release steps and the gap between the sampler and the bottom-plate
 switches are at least 2 ns at every corner (section 5).
+
+4.1 Single-shot mode
+--------------------
+
+With single high the block converts once for each start and powers its
+comparator down in between. The controller then idles with sample, strobe
+and every p-side DAC bit low and its clock stopped by a kit clock gate, and
+bias_en low holds the bias node at vss and S1, S2 and the top-plate resets
+closed with the samplers open. A rising edge of clk with start high while
+idle starts one wake cycle with the bias on and nothing else changed, then
+cycles 0 to 11 as above. At the next rising edge data and valid update and
+busy and bias_en fall. That edge does not look at start, so a start held
+high converts back to back. valid stays high until the next start edge.
+
+.. code-block:: text
+
+   rising edge   n-1   n     n+1   n+2   ...   n+12  n+13  n+14  n+15  ...   n+27
+   state         idle  wake  cyc0  cyc1  ...   cyc11 idle  wake  cyc0  ...   idle
+   start         __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________
+   busy          ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   bias_en       ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   sample        ____________/‾‾‾‾‾\_____________________________/‾‾‾‾‾\___________
+   valid         ____________________________________/‾‾‾‾‾\_________________/‾‾‾‾‾
+
+The cycle counts and rates of both modes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Conversion
+     - Clock cycles
+     - Rate
+   * - free-running
+     - 12
+     - 200 kS/s
+   * - single-shot, start edge to valid
+     - 13
+     - 184 kS/s at most
+   * - single-shot, start held high
+     - 14
+     - 171 kS/s
 
 5 Electrical characteristics
 ============================

@@ -169,8 +169,7 @@ the fix carried into the design and the test or run that covers it.
 The plan of the split-capacitor DAC and of the single-shot mode was
 reviewed in the same way before either was designed, and the plan was
 fixed before design work. The table below gives each case with its fix
-and what covers it. The single-shot mode is not built yet, so its two
-findings are carried in its plan only.
+and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +200,10 @@ findings are carried in its plan only.
      - serious
      - The controller gates its own clock while idle, and the idle row
        counts the flow's idle power.
-     - not built yet
+     - idle_power at tt on both variants: the block's idle power from the
+       single-shot transient plus the routed controller's from a VCD of
+       its final netlist idling in single-shot mode (flow bench),
+       analog_idle_power at ff_hot (single bench)
    * - 19
      - Repeating every locked row for the variant, with its own rows,
        doubles the CPU time of CI to near 60 minutes against the 30-minute
@@ -225,7 +227,9 @@ findings are carried in its plan only.
        because a start held high is first seen at the edge after valid.
      - minor
      - 14 cycles (171 kS/s) quoted for back-to-back conversions.
-     - not built yet
+     - logic bench (model/jabsar_model_tb.sv), start held high with valid
+       exactly 14 cycles apart; single_second on both variants at every
+       corner, converted back to back after single_first
 
 3 Split variant as built
 ========================

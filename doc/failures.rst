@@ -72,6 +72,31 @@ edge (three m3.6 errors in the kit's KLayout deck). The routed design, its
 timing and its power are unchanged, and Magic's full rules read no error on
 the final GDS.
 
+1.5 Clock gate instance named after a keyword
+---------------------------------------------
+
+The first clock gate instanced the kit cell as ``cell``, which is a
+reserved word of SystemVerilog. The behavioural branch, which simulation and
+lint read, never saw it, but with SYNTHESIS defined slang ("expected a
+declaration name"), Icarus and Verilator all rejected the file, so the flow
+could not synthesise the controller.
+
+Fix: the instance is named gate_cell, and the synthesis check of
+``make test`` reads the RTL with SYNTHESIS defined and the kit's Liberty
+as a black-box library, so that it compiles the branch that the flow takes.
+
+1.6 Output delays against the falling edge dropped
+--------------------------------------------------
+
+flow/constraint.sdc set the outputs' minimum delay with a command that had
+no ``-add_delay``, after the maximum delays against both clock edges. That
+command replaced the maximum delay against the falling edge, so outputs
+launched on a rising edge were held to about 228 ns in place of the 20 ns
+budget, and the slack was reported against the wrong edge.
+
+Fix: only the first output delay goes without ``-add_delay``. The setup
+slack now reads 15.1 ns at the slow corner against 15.8 ns before.
+
 2 Comparator
 ============
 
@@ -185,6 +210,20 @@ which starts at 100 kHz. The levels found were 0.2 V above vcm at tt,
 0.45 V at ss_cold and 0.05 V at ff_hot. A corner where no level serves
 fails the bench.
 
+3.4 Idle power read the decoupling recharge
+-------------------------------------------
+
+The first single-shot bench read idle power from the bench sources, as the
+converter bench reads its conversion power. In the idle window after the
+second conversion the vref source still recharged its 100 nF decoupling
+through 10 Ω, a 1 µs time constant, so the window read 0.69 µW at vref
+where the block itself drew less than 0.001 µW.
+
+Fix: 0 V sources between the decoupled pins and the block read the pins'
+own currents, and idle power is their power at the pin voltages, vdd and
+the current into ibias included, over the last 2.5 µs of the run, at least
+2 µs after valid.
+
 4 Split DAC
 ===========
 
@@ -235,3 +274,29 @@ the worst main weight error is 0.03 LSB at every corner. The bench of the
 array (benches/split_array.sp) prints the main weight error as well, and
 the row main_weight_error holds it to a quarter LSB. The bridge was resized
 afterwards for the new wiring.
+
+5 Single-shot mode
+==================
+
+5.1 Idle leakage of the logic pfets
+-----------------------------------
+
+The first single-shot runs read an analog idle power of 0.066 µW at tt but
+11.9 µW at ff_hot on the split variant (single.idle_power_uw, vd = -0.165234,
+against 1 µW). An operating point of the idle state with every device
+current saved put 3.8 µA in jabsar_timing, 2.1 µA in the two DAC cells and
+0.4 µA in the comparator core, all through pfet_01v8 devices of L = 0.15 µm
+that were off. Such a pfet leaks 57 nA/µm at ff, 1.98 V and 85 °C, and
+the timing cell's 48 µm driver of trk alone passed 2 µA. An
+nfet_01v8 of the same length leaks 0.05 nA/µm. A pfet_01v8_hvt of
+L = 0.15 µm leaks 0.09 nA/µm and drives 64 % of the standard pfet's current
+at ss_cold, a pfet_01v8 of L = 0.2 µm 0.13 nA/µm and 63 %.
+
+Fix: every logic pfet of jabsar_timing, jabsar_dac and jabsar_split_dac is
+a pfet_01v8_hvt at 1.5 times its former width, so that it drives as before.
+The idle power at ff_hot reads 0.615 µW (binary, vd = 1.151953) and
+0.614 µW (split, vd = -0.165234) at the same inputs. The same operating
+point then put 0.30 µA into vdd, nearly all of it through five standard
+pfets of the comparator core's latch and buffer (0.05 to 0.1 µA each),
+which are drawn and were left as they are, against 6 nA in the timing and
+DAC cells together.

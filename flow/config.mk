@@ -11,7 +11,8 @@ LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export DESIGN_NAME        = jabsar_sar
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(JABSAR_ROOT)/rtl/jabsar_sar.sv
+export VERILOG_FILES      = $(JABSAR_ROOT)/rtl/jabsar_sar.sv \
+                            $(JABSAR_ROOT)/rtl/jabsar_clock_gate.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(JABSAR_ROOT)/flow/constraint.sdc
 

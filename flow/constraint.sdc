@@ -7,8 +7,8 @@ current_design jabsar_sar
 set period        416.667
 set comp_late     150.0
 set comp_early    5.0
-set reset_late    20.0
-set reset_early   1.0
+set control_late  20.0
+set control_early 1.0
 set output_budget 20.0
 
 # ------------------------------------------------------------------------
@@ -31,10 +31,14 @@ set_input_transition 0.3 [all_inputs]
 set_input_delay -clock clk -max $comp_late  [get_ports comp]
 set_input_delay -clock clk -min $comp_early [get_ports comp]
 
-# rst_n is released by the microcontroller's reset synchroniser on a rising
-# edge of the same clock.
-set_input_delay -clock clk -max $reset_late  [get_ports rst_n]
-set_input_delay -clock clk -min $reset_early [get_ports rst_n]
+# rst_n is released by the microcontroller's reset synchroniser, and start
+# comes from one of its registers, both on a rising edge of the same clock.
+# single is static in use, but it reaches the clock gate's enable and may
+# change while the controller idles, so it must come from such a register
+# too and is timed like start rather than cut.
+set control_inputs [get_ports {rst_n start single}]
+set_input_delay -clock clk -max $control_late  $control_inputs
+set_input_delay -clock clk -min $control_early $control_inputs
 
 # ------------------------------------------------------------------------
 # Outputs
@@ -45,11 +49,17 @@ set_input_delay -clock clk -min $reset_early [get_ports rst_n]
 # cycle. Outputs leave on both edges, so the budget is set against both.
 set output_delay [expr {$period / 2.0 - $output_budget}]
 
+# Only the first command goes without -add_delay, because a later one
+# without it drops the delays set against the falling edge.
 set_output_delay -clock clk -max $output_delay                        [all_outputs]
+set_output_delay -clock clk -min 0.0                       -add_delay [all_outputs]
 set_output_delay -clock clk -max $output_delay -clock_fall -add_delay [all_outputs]
-set_output_delay -clock clk -min 0.0                                  [all_outputs]
 set_output_delay -clock clk -min 0.0           -clock_fall -add_delay [all_outputs]
 set_load 0.010 [all_outputs]
+
+# bias_en follows single through one gate, and the bias generator acts on
+# its level alone. single is static, so this path has no budget.
+set_false_path -from [get_ports single] -to [get_ports bias_en]
 
 # ------------------------------------------------------------------------
 # Derates

@@ -44,6 +44,54 @@ if {$unannotated > 0} {
 }
 
 # ------------------------------------------------------------------------
+# Clock gate
+# ------------------------------------------------------------------------
+
+set gates [get_cells -quiet -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*" *]
+if {[llength $gates] != 1} {
+  error "[llength $gates] clock gates in the layout, one expected"
+}
+set gate [get_full_name $gates]
+
+# Every register must hang below the gate through clock buffers and
+# inverters only. The tree's dummy loads drive nothing and end the walk.
+set sinks {}
+set frontier [list [get_pins $gate/GCLK]]
+while {[llength $frontier] > 0} {
+  set frontier [lassign $frontier pin]
+  set net [get_nets -quiet -of_objects $pin]
+  if {$net eq "" || $net eq "NULL"} continue
+  foreach load [get_pins -quiet -of_objects $net -filter "direction == input"] {
+    set cell   [get_cells -of_objects $load]
+    set master [get_lib_cells -of_objects $cell]
+    if {[get_property $master is_buffer] || [get_property $master is_inverter]} {
+      lappend frontier {*}[get_pins -of_objects $cell -filter "direction == output"]
+    } else {
+      lappend sinks [get_full_name $load]
+    }
+  }
+}
+set registers [lsort [lmap pin [all_registers -clock_pins] {get_full_name $pin}]]
+if {[llength $registers] == 0 || [lsort $sinks] ne $registers} {
+  error "[llength $sinks] of [llength $registers] register clock pins lie below $gate"
+}
+
+# The kit cell carries its own setup and hold arcs on GATE, so the timer
+# checks the enable against the rising edge at CLK as it checks a flop.
+report_checks -to [get_pins $gate/GATE] -path_delay max -digits 3
+report_checks -to [get_pins $gate/GATE] -path_delay min -digits 3
+
+set gate_setup [get_property [get_pins $gate/GATE] slack_max]
+set gate_hold  [get_property [get_pins $gate/GATE] slack_min]
+foreach slack [list $gate_setup $gate_hold] {
+  if {![string is double -strict $slack] || abs($slack) > 1e6} {
+    error "the clock gate's enable is not timed: slack $slack"
+  }
+}
+puts [format "gate_setup_slack_ns = %.4f" $gate_setup]
+puts [format "gate_hold_slack_ns = %.4f" $gate_hold]
+
+# ------------------------------------------------------------------------
 # Slack
 # ------------------------------------------------------------------------
 
@@ -64,8 +112,10 @@ puts [format "hold_slack_ns = %.4f" $hold]
 # Power
 # ------------------------------------------------------------------------
 
-# Clock from the SDC (2.4 MHz), and OpenSTA's default activity at the
-# inputs, propagated through the logic
+# Free-running: clock from the SDC (2.4 MHz), single and start held low,
+# and OpenSTA's default activity at the other inputs, propagated through
+# the logic
+set_power_activity -input_ports [get_ports {single start}] -activity 0 -duty 0
 report_power -digits 6
 
 # ------------------------------------------------------------------------

@@ -44,12 +44,18 @@ sdc=$(flow_variable SDC_FILE)
 slow_liberty=$(flow_variable SLOW_LIB_FILES)
 fast_liberty=$(flow_variable FAST_LIB_FILES)
 typical_liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+cell_models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 results=$(flow_variable RESULTS_DIR)
 reports=$(flow_variable REPORTS_DIR)
 logs=$(flow_variable LOG_DIR)
 
-for file in "$sdc" "$slow_liberty" "$fast_liberty" "$typical_liberty"; do
+for file in "$sdc" "$slow_liberty" "$fast_liberty" "$typical_liberty" \
+            "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v"; do
     [[ -r $file ]] || fail "missing $file"
+done
+
+for tool in iverilog vvp openroad; do
+    command -v $tool > /dev/null || fail "no $tool on the path"
 done
 
 # ------------------------------------------------------------------------
@@ -95,12 +101,54 @@ setup_slow=$(corner_figure slow setup_slack_ns)
 setup_fast=$(corner_figure fast setup_slack_ns)
 hold_slow=$(corner_figure slow hold_slack_ns)
 hold_fast=$(corner_figure fast hold_slack_ns)
+gate_setup_slow=$(corner_figure slow gate_setup_slack_ns)
+gate_setup_fast=$(corner_figure fast gate_setup_slack_ns)
+gate_hold_slow=$(corner_figure slow gate_hold_slack_ns)
+gate_hold_fast=$(corner_figure fast gate_hold_slack_ns)
 open_nets=$(corner_figure typical open_nets)
 power_w=$(awk '$1 == "Total" && NF >= 5 { value = $5 } END { print value }' "$work/corner_typical.log")
 
-for name in setup_slow setup_fast hold_slow hold_fast open_nets power_w; do
+for name in setup_slow setup_fast hold_slow hold_fast gate_setup_slow gate_setup_fast \
+            gate_hold_slow gate_hold_fast open_nets power_w; do
     number "$name" "${!name}"
 done
+
+# The gate's checks are among the worst slacks above, and are shown alone
+echo "run_flow: clock gate enable slack, setup $gate_setup_slow ns slow and" \
+     "$gate_setup_fast ns fast, hold $gate_hold_slow ns slow and $gate_hold_fast ns fast" >&2
+
+# ------------------------------------------------------------------------
+# Idle power
+# ------------------------------------------------------------------------
+
+# The final netlist is simulated on the kit's functional cell models, which
+# need a unit delay in their flops to avoid a race between the clock gate's
+# latch and the enable that its own gated clock launches.
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s idle_activity -o "$work/idle_activity.vvp" \
+        "$root/flow/idle_activity.sv" "$results/6_final.v" \
+        "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v" \
+        > "$work/idle_activity.log" 2>&1 ||
+   ! vvp -n "$work/idle_activity.vvp" +vcd="$work/idle_activity.vcd" \
+        >> "$work/idle_activity.log" 2>&1; then
+    tail -n 20 "$work/idle_activity.log" >&2
+    fail "the idle simulation failed, see $work/idle_activity.log"
+fi
+
+if ! LIBERTY_FILE=$typical_liberty ODB_FILE=$results/6_final.odb SDC_FILE=$sdc \
+        SPEF_FILE=$results/6_final.spef VCD_FILE=$work/idle_activity.vcd \
+        openroad -exit -no_init -threads $threads "$root/flow/report_idle_power.tcl" \
+        > "$work/idle_power.log" 2>&1; then
+    tail -n 20 "$work/idle_power.log" >&2
+    fail "the idle power report failed, see $work/idle_power.log"
+fi
+if grep '^\[WARNING STA' "$work/idle_power.log" >&2; then
+    fail "the timer warned in the idle power report, see $work/idle_power.log"
+fi
+
+idle_power_uw=$(python3 "$root/flow/power_report.py" "$work/idle_power.log" |
+                sed -n 's/^controller_idle_power_uw = //p') ||
+    fail "no idle power in $work/idle_power.log"
+number idle_power_uw "$idle_power_uw"
 
 # ------------------------------------------------------------------------
 # Violations
@@ -147,13 +195,14 @@ number area "$area"
 awk -v violations="$violations" \
     -v setup_slow="$setup_slow" -v setup_fast="$setup_fast" \
     -v hold_slow="$hold_slow" -v hold_fast="$hold_fast" \
-    -v power="$power_w" -v cells="$cells" -v area="$area" '
+    -v power="$power_w" -v idle_power="$idle_power_uw" -v cells="$cells" -v area="$area" '
 function min(a, b) { return a < b ? a : b }
 BEGIN {
-    printf "violations = %d\n",             violations
-    printf "setup_slack_ns = %.3f\n",       min(setup_slow, setup_fast)
-    printf "hold_slack_ns = %.3f\n",        min(hold_slow, hold_fast)
-    printf "controller_power_uw = %.3f\n",  power * 1e6
-    printf "cells = %d\n",                  cells
-    printf "area_um2 = %.1f\n",             area
+    printf "violations = %d\n",                 violations
+    printf "setup_slack_ns = %.3f\n",           min(setup_slow, setup_fast)
+    printf "hold_slack_ns = %.3f\n",            min(hold_slow, hold_fast)
+    printf "controller_power_uw = %.3f\n",      power * 1e6
+    printf "controller_idle_power_uw = %.4f\n", idle_power
+    printf "cells = %d\n",                      cells
+    printf "area_um2 = %.1f\n",                 area
 }'

@@ -23,8 +23,12 @@ module jabsar_model (
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       single,
+  input  logic       start,
   output logic [9:0] data,
-  output logic       valid
+  output logic       valid,
+  output logic       busy,
+  output logic       bias_en
 );
 
   localparam bit  P           = 1'b0;
@@ -75,15 +79,19 @@ module jabsar_model (
   logic [9:0] dac_n;
 
   jabsar_sar controller (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .comp   (comp),
-    .sample (sample),
-    .strobe (strobe),
-    .dac_p  (dac_p),
-    .dac_n  (dac_n),
-    .data   (data),
-    .valid  (valid)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .comp    (comp),
+    .single  (single),
+    .start   (start),
+    .sample  (sample),
+    .strobe  (strobe),
+    .dac_p   (dac_p),
+    .dac_n   (dac_n),
+    .data    (data),
+    .valid   (valid),
+    .busy    (busy),
+    .bias_en (bias_en)
   );
 
   // ----------------------------------------------------------------------
@@ -168,22 +176,22 @@ module jabsar_model (
   endfunction
 
   task automatic split_fields(input string line);
-    int  start;
+    int  field_start;
     byte character;
 
     fields.delete();
-    start = -1;
+    field_start = -1;
     for (int index = 0; index <= line.len(); index++) begin
       if (index < line.len())
         character = line[index];
       else
         character = " ";
       if (is_space(character)) begin
-        if (start >= 0)
-          fields.push_back(line.substr(start, index - 1));
-        start = -1;
-      end else if (start < 0) begin
-        start = index;
+        if (field_start >= 0)
+          fields.push_back(line.substr(field_start, index - 1));
+        field_start = -1;
+      end else if (field_start < 0) begin
+        field_start = index;
       end
     end
   endtask

@@ -15,23 +15,31 @@
   real  vinp;
   real  vinn;
   real  ibias;
-  logic clk;
-  logic rst_n;
+  logic       clk;
+  logic       rst_n;
+  logic       single;
+  logic       start;
   logic [9:0] data;
   logic       valid;
+  logic       busy;
+  logic       bias_en;
 
   jabsar_model dut (
-    .vdd   (vdd),
-    .vss   (vss),
-    .vref  (vref),
-    .vcm   (vcm),
-    .vinp  (vinp),
-    .vinn  (vinn),
-    .ibias (ibias),
-    .clk   (clk),
-    .rst_n (rst_n),
-    .data  (data),
-    .valid (valid)
+    .vdd     (vdd),
+    .vss     (vss),
+    .vref    (vref),
+    .vcm     (vcm),
+    .vinp    (vinp),
+    .vinn    (vinn),
+    .ibias   (ibias),
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .single  (single),
+    .start   (start),
+    .data    (data),
+    .valid   (valid),
+    .busy    (busy),
+    .bias_en (bias_en)
   );
 
   // ----------------------------------------------------------------------
@@ -57,7 +65,8 @@
     ibias = 2.0e-6;
   end
 
-  // reset released before the first rising edge, which starts cycle 0
+  // reset released before the first rising edge, which starts cycle 0 when
+  // free-running
   initial begin
     rst_n = 1'b0;
     #(PERIOD / 4.0);

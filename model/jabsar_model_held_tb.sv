@@ -28,6 +28,8 @@ module jabsar_model_held_tb;
       vin_cm = 0.6;
     vinp = vin_cm + vd / 2.0;
     vinn = vin_cm - vd / 2.0;
+    single = 1'b0;
+    start  = 1'b0;
 
     @(posedge valid);
     #1;

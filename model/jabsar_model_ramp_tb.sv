@@ -38,6 +38,8 @@ module jabsar_model_ramp_tb;
     vref   = 1.2;
     vcm    = 0.8;
     vin_cm = 0.6;
+    single = 1'b0;
+    start  = 1'b0;
 
     lsb         = 2.0 * vref / 1024.0;
     conversions = (1024 + 2 * OVERRANGE) * hits;

@@ -40,6 +40,8 @@ module jabsar_model_sine_tb;
     vref   = 1.2;
     vcm    = 0.8;
     vin_cm = 0.6;
+    single = 1'b0;
+    start  = 1'b0;
     codes_file = $fopen(codes_path, "w");
     if (codes_file == 0)
       $fatal(1, "jabsar_model_sine_tb: cannot write %s", codes_path);

@@ -86,7 +86,8 @@ def main(argv):
     subprocess.run(["iverilog", "-g2012", "-grelative-include", "-Wno-timescale", "-o", program,
                     os.path.join(ROOT, "model", "jabsar_model_ramp_tb.sv"),
                     os.path.join(ROOT, "model", "jabsar_model.sv"),
-                    os.path.join(ROOT, "rtl", "jabsar_sar.sv")], check=True)
+                    os.path.join(ROOT, "rtl", "jabsar_sar.sv"),
+                    os.path.join(ROOT, "rtl", "jabsar_clock_gate.sv")], check=True)
 
     rows = []
     failed = 0

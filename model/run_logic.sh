@@ -41,8 +41,10 @@ run_bench() {
     grep '^FAIL' "$name.log" | head -n 20 >&2 || true
 }
 
-run_bench jabsar_model_tb "$root/model/jabsar_model_tb.sv" "$root/model/jabsar_model.sv" "$root/rtl/jabsar_sar.sv"
-run_bench jabsar_reset_tb "$root/model/jabsar_reset_tb.sv" "$root/rtl/jabsar_sar.sv"
+controller=("$root/rtl/jabsar_sar.sv" "$root/rtl/jabsar_clock_gate.sv")
+
+run_bench jabsar_model_tb "$root/model/jabsar_model_tb.sv" "$root/model/jabsar_model.sv" "${controller[@]}"
+run_bench jabsar_reset_tb "$root/model/jabsar_reset_tb.sv" "${controller[@]}"
 
 model_failures=$(summary jabsar_model_tb.log failures)
 reset_failures=$(summary jabsar_reset_tb.log failures)

@@ -33,7 +33,7 @@ NOISE_SEED = 1
 # The sine is updated every 25 ns. A whole number of steps fits in one
 # conversion, so the grid only delays every sample alike.
 SINE_STEP_NS = 25
-MODEL_SOURCES = ("model/jabsar_model.sv", "rtl/jabsar_sar.sv")
+MODEL_SOURCES = ("model/jabsar_model.sv", "rtl/jabsar_sar.sv", "rtl/jabsar_clock_gate.sv")
 
 # Decks of each DAC variant, and the units that sample the input. The split
 # DAC's sub-array holds its bit-0 level while the main array samples.
@@ -43,6 +43,7 @@ VARIANTS = {
         "preamp":    "benches/preamp.sp",
         "offset":    "benches/offset.sp",
         "converter": "benches/converter.sp",
+        "single":    "benches/single.sp",
         "weights":   "model/blocks/dac_weights.sp",
         "sampled":   BITS,
     },
@@ -51,6 +52,7 @@ VARIANTS = {
         "preamp":    "benches/preamp_split.sp",
         "offset":    "benches/offset_split.sp",
         "converter": "benches/converter_split.sp",
+        "single":    "benches/single_split.sp",
         "weights":   "model/blocks/dac_weights_split.sp",
         "sampled":   ("9", "8", "7", "6", "5", "t"),
     },

@@ -224,3 +224,102 @@ def test_back_to_back_cut_line_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     code, figures = run(path, "--back-to-back")
     assert code != 0 and not figures
+
+
+def write_single(path, first_code, second_code, vd, deviations=(0.0, 0.0), idle_amps=None,
+                 stop=87 * PERIOD, drop=None, open_s1=None):
+    # wake cycles at 49 and 63 periods, conversions from 50 and 64, valid
+    # at 62 and 76, the input steps to -vd at 62.5
+    names = list(converter_post.SINGLE_REQUIRED)
+    if drop:
+        names.remove(drop)
+    idle_amps = idle_amps or {"i(vdd)": -50e-9, "i(vrefpin)": 10e-9, "i(vcmpin)": -5e-9,
+                              "i(vpin)": 1e-9}
+    rows = []
+    steps = 8700
+    for index in range(steps + 1):
+        time = stop * index / steps
+        cycle = time / PERIOD
+        busy = any(start <= cycle < start + 13 for start in (49, 63))
+        converting = any(start <= cycle < start + 12 for start in (50, 64))
+        waking = any(start <= cycle < start + 1 for start in (49, 63))
+        sample = VDD if any(start <= cycle < start + 1 for start in (50, 64)) else 0.0
+        valid = VDD if any(start <= cycle < start + 1 for start in (62, 76)) else 0.0
+        word = second_code if cycle >= 76 else first_code if cycle >= 62 else 0
+        level = -vd if cycle >= 62.5 else vd
+        bias = 0.0
+        if waking:
+            bias = 0.65 * (1 + deviations[0 if cycle < 60 else 1] / 100)
+        elif converting:
+            bias = 0.65
+        idle = not (busy or converting)
+        values = {"time": time, "v(vdd)": VDD, "v(vref)": 1.2, "v(vcm)": 0.8,
+                  "v(par_vd)": vd, "v(par_vref)": 1.2,
+                  "v(vinp)": 0.6 + level / 2, "v(vinn)": 0.6 - level / 2, "v(ibias)": bias,
+                  "v(busy)": VDD if busy else 0.0, "v(sample)": sample, "v(valid)": valid}
+        for name, amps in idle_amps.items():
+            values[name] = amps if idle else 100 * amps
+        held = idle or waking
+        values.update({name: (VDD if closed else 0.0) if held else VDD / 3
+                       for name, closed in converter_post.IDLE_SWITCHES.items()})
+        if open_s1 and open_s1[0] <= cycle < open_s1[1]:
+            values["v(xadc.s1)"] = 0.0
+        values.update({"v(d%d)" % bit: VDD if (word >> bit) & 1 else 0.0 for bit in range(10)})
+        rows.append(" ".join("%.9g" % values[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_single_codes_of_both_conversions(tmp_path):
+    code, figures = run(write_single(tmp_path / "single.dat", 581, 443, 0.165234), "--single")
+    assert code == 0
+    assert figures["first_ideal_code"] == "582" and figures["second_ideal_code"] == "441"
+    assert figures["first_code_error_lsb"] == "-1" and figures["second_code_error_lsb"] == "2"
+    assert float(figures["first_input_v"]) == pytest.approx(0.165234, abs=1e-3)
+    assert float(figures["second_input_v"]) == pytest.approx(-0.165234, abs=1e-3)
+
+
+@pytest.mark.parametrize("deviations, worst", [((-0.5, 0.8), 0.8), ((0.8, -0.5), 0.8),
+                                               ((-0.9, 0.2), -0.9)])
+def test_single_wake_error_is_the_worse(tmp_path, deviations, worst):
+    path = write_single(tmp_path / "wake.dat", 582, 441, 0.165234, deviations=deviations)
+    code, figures = run(path, "--single")
+    assert code == 0
+    assert float(figures["first_wake_error_pct"]) == pytest.approx(deviations[0], abs=1e-3)
+    assert float(figures["second_wake_error_pct"]) == pytest.approx(deviations[1], abs=1e-3)
+    assert float(figures["wake_error_pct"]) == pytest.approx(worst, abs=1e-3)
+
+
+def test_single_idle_power_of_every_pin(tmp_path):
+    code, figures = run(write_single(tmp_path / "idle.dat", 582, 441, 0.165234), "--single")
+    assert code == 0
+    assert float(figures["idle_power_vdd_uw"]) == pytest.approx(0.09, rel=1e-3)
+    assert float(figures["idle_power_vref_uw"]) == pytest.approx(0.012, rel=1e-3)
+    assert float(figures["idle_power_vcm_uw"]) == pytest.approx(-0.004, rel=1e-3)
+    assert float(figures["idle_power_ibias_uw"]) == pytest.approx(0.0018, rel=1e-3)
+    assert float(figures["idle_power_uw"]) == pytest.approx(0.1078, rel=1e-3)
+
+
+def test_single_switches_held_while_idle(tmp_path):
+    code, figures = run(write_single(tmp_path / "held.dat", 582, 441, 0.165234), "--single")
+    assert code == 0 and figures["idle_switch_faults"] == "0"
+
+
+def test_single_open_switch_while_idle_is_counted(tmp_path):
+    # one period, 100 points, with S1 open in the first idle
+    path = write_single(tmp_path / "open.dat", 582, 441, 0.165234, open_s1=(20, 21))
+    code, figures = run(path, "--single")
+    assert code == 0 and figures["idle_switch_faults"] == "100"
+
+
+def test_single_short_idle_window_fails(tmp_path):
+    path = write_single(tmp_path / "short.dat", 582, 441, 0.165234, stop=80 * PERIOD)
+    code, figures = run(path, "--single")
+    assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("column", ["i(vpin)", "v(ibias)", "v(xadc.en)"])
+def test_single_missing_column_fails(tmp_path, column):
+    path = write_single(tmp_path / "column.dat", 582, 441, 0.165234, drop=column)
+    code, figures = run(path, "--single")
+    assert code != 0 and not figures

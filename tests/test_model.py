@@ -27,7 +27,8 @@ def compile_bench(folder, bench):
     image = folder / (bench + ".vvp")
     subprocess.run(["iverilog", "-g2012", "-grelative-include", "-Wall", "-Wno-timescale",
                     "-o", str(image), str(ROOT / "model" / (bench + ".sv")),
-                    str(ROOT / "model/jabsar_model.sv"), str(ROOT / "rtl/jabsar_sar.sv")],
+                    str(ROOT / "model/jabsar_model.sv"), str(ROOT / "rtl/jabsar_sar.sv"),
+                    str(ROOT / "rtl/jabsar_clock_gate.sv")],
                    check=True, capture_output=True)
     return image
 

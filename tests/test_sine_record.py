@@ -27,7 +27,8 @@ def test_ideal_model_converts_every_word_to_its_ideal_code(tmp_path, params):
     image = tmp_path / "sine.vvp"
     subprocess.run(["iverilog", "-g2012", "-grelative-include", "-Wno-timescale", "-o", str(image),
                     str(ROOT / "model/jabsar_model_sine_tb.sv"), str(ROOT / "model/jabsar_model.sv"),
-                    str(ROOT / "rtl/jabsar_sar.sv")], check=True, capture_output=True)
+                    str(ROOT / "rtl/jabsar_sar.sv"), str(ROOT / "rtl/jabsar_clock_gate.sv")],
+                   check=True, capture_output=True)
     codes = tmp_path / "model.codes"
     subprocess.run(["vvp", "-n", str(image), "+params=%s" % (ROOT / "tests/cases" / params),
                     "+freq=%.9g" % sine_post.FREQUENCY, "+samples=%d" % SAMPLES,

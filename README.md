@@ -67,6 +67,51 @@ The comparator's output comp is 1 when v(top_n) is above v(top_p), which means
 that the input is at or above the trial level, and the trial bit is then kept.
 The converter bench converts inputs of both signs.
 
+### 2.1 Single-shot mode
+
+With single high the block converts once per start and powers its
+comparator down in between. Free-running (single low) is the default and
+behaves as above, with bias_en held high. The mode adds the pins below to
+both variants, the controller and the model.
+
+| Pin | Direction | Function |
+|---|---|---|
+| single | input, static | 0 free-running, 1 single-shot |
+| start | input, synchronous to clk | a rising edge of clk with start high while idle starts a conversion |
+| busy | output | high from the start edge to the edge at which valid rises |
+| bias_en | controller output, block input | high while the comparator needs its bias: always when free-running, from the wake cycle to valid in single-shot mode |
+
+While idle the controller holds sample, strobe and every p-side DAC bit low,
+so the bottom plates rest at vss (p side) and vref (n side), and its clock is
+stopped by a kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose enable only
+start or a falling single can raise. bias_en low makes jabsar_timing hold the
+bias node at vss through an nfet outside the drawn core, and hold S1, S2 and
+the top-plate resets closed and the samplers open. The chip's bias generator
+stops its 2 µA into ibias with bias_en, which the benches model as a pfet
+mirror switched by bias_en. The hold is a latch set by bias_en low and
+cleared when the samplers close, so the switches stay closed through the
+wake cycle as well.
+
+A start spends one wake cycle with only the bias on. Cycles 0 to 11 then run
+as in free-running mode, and at the next rising edge data and valid update,
+busy and bias_en fall and the block is idle again. That edge does not look
+at start, so a start held high converts back to back, 14 cycles apart.
+valid stays high from the end of a conversion until the next start edge,
+because the flop that drives it is stopped with the clock.
+
+```
+rising edge   n-1   n     n+1   n+2   ...   n+12  n+13  n+14  n+15  ...   n+27
+state         idle  wake  cyc0  cyc1  ...   cyc11 idle  wake  cyc0  ...   idle
+start         __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________
+busy          ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+bias_en       ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+sample        ____________/‾‾‾‾‾\_____________________________/‾‾‾‾‾\___________
+valid         ____________________________________/‾‾‾‾‾\_________________/‾‾‾‾‾
+```
+
+A single conversion takes 13 cycles from the start edge to valid (at most
+184 kS/s), and back-to-back conversions 14 (171 kS/s).
+
 ## 3 Split-capacitor DAC
 
 The split variant follows the capacitor DAC of "Design of a 12-bit,
@@ -228,9 +273,17 @@ the command bench logic. The self-checking testbench model/jabsar_model_tb.sv
 runs the model with ideal parameters and checks every code against the ideal
 transfer at the model's own inputs (code centres, both ends, clipping, inputs
 a quarter LSB either side of transitions and a fixed-seed random set) and the
-order of sample, strobe and valid. The reset test model/jabsar_reset_tb.sv
-asserts reset at start and in mid-conversion in both clock phases and counts
-every unknown output bit. tests/rtl/jabsar_sar_tb.sv, the controller's own
+order of sample, strobe and valid. In single-shot mode a reference of the
+controller's states (reset, idle, wake, cycles 0 to 11) is stepped at every
+rising edge and every output is checked in every half cycle: codes of
+single conversions, a start in every state (idle in either clock phase,
+reset held and released, the wake cycle, each conversion cycle and the
+valid edge), start held high with valid exactly 14 cycles apart, single
+falling while idle and rising in mid-conversion, and a stopped internal
+clock while idle. The reset test model/jabsar_reset_tb.sv asserts reset at
+start and in mid-conversion in both clock phases and both modes, in idle and
+in the wake cycle too, and counts every unknown output bit, busy and
+bias_en included. tests/rtl/jabsar_sar_tb.sv, the controller's own
 testbench, runs in `make test`.
 
 flow/run_flow.sh takes the controller through the stock OpenROAD flow on
@@ -239,7 +292,18 @@ sky130hd (flow/config.mk, flow/constraint.sdc) with the slow
 in the SDC, and times the routed design at each corner alone with the flow's
 extracted parasitics. It prints the routing, DRC, antenna and open-net
 violations, the worst setup and hold slack, and the controller's power at
-typical from OpenSTA's default activity.
+typical from OpenSTA's default activity with single and start held low. The
+clock tree is built below the clock gate, and the report fails unless every
+register clock pin lies below that one gate through buffers only. The gate's
+enable is timed by the kit cell's own setup and hold arcs. For the idle
+power, the final netlist is simulated in Icarus on the kit's functional cell
+models into single-shot idle, 2000 idle cycles are dumped as a VCD, and
+OpenSTA reports the power with that activity (flow/report_idle_power.tcl),
+failing unless every pin is annotated. The clk net from the port to the gate
+is added as C·V²·f/2, because OpenSTA leaves out a net driven from outside
+the block. The flow bench then runs the block's single-shot deck at the
+corner (benches/idle_power.py) and adds its analog idle power to the
+controller's, which gives idle_power_uw.
 
 ## 7 Results
 
