@@ -517,6 +517,16 @@ ngspice's devices are silent in transient.
 
 ## 8 Simulation time
 
+With the single-shot mode, `bash .ci/run` on a fresh clone of commit
+aea21db with an empty HOME ended with all four configurations SIGNOFF PASS
+in 30 min 45 s of wall time and 239.6 CPU minutes (user 233.9 and system
+5.7 minutes) on this 8-core machine, 45 s over the 30-minute aim and within
+240 CPU minutes. The mode's 48 single-shot runs, two conversions and 28 idle
+cycles each, take about 50 s of CPU time a run, and no saving elsewhere
+paid for them yet. The figures of sections 7.1 and 7.2 below are those of
+the earlier run of 2ca2e18; the single-shot rows' figures of that run of
+aea21db are in its spec/values.csv and were not yet copied here.
+
 The CI run of section 7 took 26 min 6 s of wall time and 202 CPU minutes
 (user and system time of `time bash .ci/run`) on this 8-core machine,
 against the 30-minute aim of the specification and 240 CPU minutes. The
@@ -630,5 +640,17 @@ transistors' by about 9 ns (binary) and 20 ns (split) at tt. The held
 inputs of the agreement row do not see this, and a constant delay does not
 change the ENOB, but a model code of a fast input can differ from the
 transistors' by a few LSB (section 7.5). The crossings of section 7.4 were
-not repeated with the present offset bench or with the back_to_back bench.
-The single-shot mode with power-down is planned and reviewed but not begun.
+not repeated with the present offset bench or with the back_to_back bench,
+the single-shot bench or the hvt logic pfets of the timing and DAC cells.
+
+In single-shot mode the block's idle power at ff_hot is mostly the leakage
+of five standard pfets in the drawn comparator core's latch and buffer
+(doc/failures.rst, section 5.1). Redrawing them as hvt pfets would take it
+from about 0.6 µW to a few nW, and was not done. The model instances the
+controller, so it has the mode's pins and timing, but its comparator does
+not model the bias: a strobe while bias_en is low or waking would still
+decide as if biased. The wake cycle's settling is judged on the bias node
+only, whose error at the end of the wake cycle is below 0.0001 %, and the
+preamplifiers' own settling in the wake cycle is covered by the conversion
+rows that follow it. Section 11 of the plan, the whole drawn block of the
+split variant, is not begun.
