@@ -197,10 +197,29 @@ def measure(columns, sub_array=False):
     return figures
 
 
+def conversion_figures(columns, name, start, stop, level, falls, threshold):
+    """Code, ideal code, error and sampled input of one of two conversions in
+    a run. The input is read where sample falls inside the conversion."""
+    time = columns["time"]
+    releases = [edge for edge in falls if start < edge < stop]
+    if len(releases) != 1:
+        raise MeasureError("sample falls %d times in the %s conversion, not once"
+                           % (len(releases), name))
+    code = read_code(columns, stop + READ_DELAY, threshold)
+    ideal = ideal_code(level, columns["v(par_vref)"][0])
+    return {
+        name + "_code": code,
+        name + "_ideal_code": ideal,
+        name + "_code_error_lsb": code - ideal,
+        name + "_input_v": (value_at(time, columns["v(vinp)"], releases[0])
+                            - value_at(time, columns["v(vinn)"], releases[0])),
+    }
+
+
 def measure_back_to_back(columns):
     time = columns["time"]
     threshold = 0.5 * columns["v(vdd)"][0]
-    vd, vref = columns["v(par_vd)"][0], columns["v(par_vref)"][0]
+    vd = columns["v(par_vd)"][0]
 
     # both conversion windows
     starts = rising_edges(time, columns["v(sample)"], threshold)
@@ -214,17 +233,7 @@ def measure_back_to_back(columns):
 
     figures = {}
     for name, (start, stop), level in zip(("first", "second"), windows, (-vd, vd)):
-        releases = [edge for edge in falls if start < edge < stop]
-        if len(releases) != 1:
-            raise MeasureError("sample falls %d times in the %s conversion, not once"
-                               % (len(releases), name))
-        code = read_code(columns, stop + READ_DELAY, threshold)
-        ideal = ideal_code(level, vref)
-        figures[name + "_code"] = code
-        figures[name + "_ideal_code"] = ideal
-        figures[name + "_code_error_lsb"] = code - ideal
-        figures[name + "_input_v"] = (value_at(time, columns["v(vinp)"], releases[0])
-                                      - value_at(time, columns["v(vinn)"], releases[0]))
+        figures.update(conversion_figures(columns, name, start, stop, level, falls, threshold))
     return figures
 
 
@@ -238,7 +247,7 @@ def worst(values):
 def measure_single(columns):
     time = columns["time"]
     threshold = 0.5 * columns["v(vdd)"][0]
-    vd, vref = columns["v(par_vd)"][0], columns["v(par_vref)"][0]
+    vd = columns["v(par_vd)"][0]
 
     # both conversion windows
     starts = rising_edges(time, columns["v(sample)"], threshold)
@@ -253,17 +262,7 @@ def measure_single(columns):
     figures = {}
     deviations = []
     for name, start, stop, level in zip(("first", "second"), starts, ends, (vd, -vd)):
-        releases = [edge for edge in falls if start < edge < stop]
-        if len(releases) != 1:
-            raise MeasureError("sample falls %d times in the %s conversion, not once"
-                               % (len(releases), name))
-        code = read_code(columns, stop + READ_DELAY, threshold)
-        ideal = ideal_code(level, vref)
-        figures[name + "_code"] = code
-        figures[name + "_ideal_code"] = ideal
-        figures[name + "_code_error_lsb"] = code - ideal
-        figures[name + "_input_v"] = (value_at(time, columns["v(vinp)"], releases[0])
-                                      - value_at(time, columns["v(vinn)"], releases[0]))
+        figures.update(conversion_figures(columns, name, start, stop, level, falls, threshold))
 
         # bias at the end of the wake cycle against its settled value
         woken = value_at(time, columns["v(ibias)"], start - BIAS_LEAD)
