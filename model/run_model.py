@@ -459,6 +459,26 @@ def environment():
     return setup
 
 
+def dac_variant(words):
+    """The DAC variant of a command line that holds --dac VARIANT or nothing,
+    or None for any other line."""
+    if not words:
+        return "binary"
+    if words[:1] == ["--dac"] and len(words) == 2 and words[1] in VARIANTS:
+        return words[1]
+    return None
+
+
+def variant_setup(variant):
+    """signoff's settings for a command bench of one DAC variant, and the
+    cells that its netlist holds."""
+    setup = environment()
+    setup["dac"] = VARIANTS[variant]
+    cells = netlist_cells(setup["netlist"])
+    setup["flattened"] = flattened_instances(setup["netlist"])
+    return setup, cells
+
+
 def parse_arguments(arguments):
     """Bench and DAC variant, or None for a command line that is neither."""
     words = list(arguments)
@@ -481,10 +501,7 @@ def main(argv):
         return 2
     bench, variant = parsed
     try:
-        setup = environment()
-        setup["dac"] = VARIANTS[variant]
-        cells = netlist_cells(setup["netlist"])
-        setup["flattened"] = flattened_instances(setup["netlist"])
+        setup, cells = variant_setup(variant)
         if bench == "enob":
             enob_bench(setup, cells)
         else:

@@ -45,20 +45,12 @@ def model_record(setup, cells):
 
 
 def main(argv):
-    words = argv[1:]
-    variant = "binary"
-    if words[:1] == ["--dac"] and len(words) == 2:
-        variant = words[1]
-    elif words:
-        variant = None
-    if variant not in run_model.VARIANTS:
+    variant = run_model.dac_variant(argv[1:])
+    if variant is None:
         print(USAGE, file=sys.stderr)
         return 2
     try:
-        setup = run_model.environment()
-        setup["dac"] = run_model.VARIANTS[variant]
-        cells = run_model.netlist_cells(setup["netlist"])
-        setup["flattened"] = run_model.flattened_instances(setup["netlist"])
+        setup, cells = run_model.variant_setup(variant)
         parameters, codes = model_record(setup, cells)
         figures = spectrum.figures(codes)
     except (OSError, run_model.BlockRunError, enob.RecordError, ValueError) as error:

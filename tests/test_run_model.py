@@ -295,3 +295,11 @@ def test_split_decks_exist_and_inline_without_netlist_cells():
     for side in "pn":
         for bit in BITS:
             assert "\nvb%s%s b%s%s 0 dc " % (side, bit, side, bit) in text
+
+
+@pytest.mark.parametrize("words, variant", [([], "binary"), (["--dac", "binary"], "binary"),
+                                            (["--dac", "split"], "split"), (["--dac"], None),
+                                            (["--dac", "nodac"], None), (["split"], None),
+                                            (["--dac", "split", "extra"], None)])
+def test_dac_variant_of_a_command_line(words, variant):
+    assert run_model.dac_variant(words) == variant
