@@ -25,7 +25,7 @@ save v(vdd) v(par_vd) v(par_vref) v(vinp) v(vinn) v(sample) v(valid) v(comp)
 + v(xadc.xcomparator.in2p) v(xadc.xcomparator.in2n)
 + v(xadc.xcomparator.latp) v(xadc.xcomparator.latn)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 10.5u 0 10n
+tran 0.5n 10.5u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata back_to_back.dat v(vdd) v(par_vd) v(par_vref) v(vinp) v(vinn)

@@ -3,8 +3,10 @@
 * ------------------------------------------------------------------------
 
 * The including deck places the converter as xadc, on the nets below, and
-* drives single, start and ibias: free_running.inc for the free-running
-* mode, single_shot.inc for the single-shot mode.
+* drives the controller's clock clk_d, single, start and ibias:
+* free_running.inc for the free-running mode, single_shot.inc for the
+* single-shot mode. Rising clock edges fall at whole clock periods, the
+* first one after reset at one period (cycle 0).
 
 * KLU solves the whole converter's matrix about a third faster than the
 * default solver and reads the same codes. .noise decks keep the default,
@@ -35,10 +37,9 @@ Vpar_vd   par_vd   0 {vd}
 Vpar_vref par_vref 0 {vref}
 
 * ------------------------------------------------------------------------
-* Clock and reset
+* Reset
 * ------------------------------------------------------------------------
-* The first rising edge after reset, at one period, is cycle 0.
-Vclk     clk   0 pulse(0 {vdd} 416.667n 1n 1n 207.333n 416.667n)
+.param period=416.667n
 Vrst     rst_n 0 pulse(0 {vdd} 200n 1n 1n 1 2)
 
 * ------------------------------------------------------------------------
@@ -51,7 +52,7 @@ Vrst     rst_n 0 pulse(0 {vdd} 200n 1n 1n 1 2)
 * The output vector is {sample, strobe, dac_p[9:0], data[9:0], valid, busy,
 * bias_en}. The n-side bits are the inverted p-side bits, taken at the
 * bridge, and so is bias_en_b, which gates the bench's bias generator.
-abridge_in  [clk rst_n comp single start] [clk_d rst_n_d comp_d single_d start_d] to_digital
+abridge_in  [rst_n comp single start] [rst_n_d comp_d single_d start_d] to_digital
 acontroller [clk_d rst_n_d comp_d single_d start_d]
 + [sample_d strobe_d
 +  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d

@@ -20,7 +20,7 @@ set num_threads=1
 save v(vdd) v(vref_src) v(vcm_src) i(vdd) i(vref) i(vcm) v(par_vd) v(par_vref)
 + v(xadc.xcomparator.latp) v(xadc.xcomparator.latn) v(xadc.va_p) v(xadc.va_n)
 + v(sample) v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 5.5u 0 10n
+tran 0.5n 5.5u 0 40n
 set wr_singlescale
 set wr_vecnames
 wrdata converter.dat v(vdd) v(vref_src) v(vcm_src) i(vdd) i(vref) i(vcm)

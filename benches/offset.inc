@@ -5,10 +5,14 @@
 * The input steps 13 ns after the top-plate reset opens, and the strobe
 * follows 80 ns later. Against the 200 ns wait of the half-cycle, that moved
 * no sample's threshold by more than 4 uV, an eighth of the resolution.
-* Each run ends 30 ns after the strobe.
+* Each run ends 30 ns after the strobe. S1 opens 1 ns after the operating
+* point, as nothing moves before it.
 .param vd=0
-.param tstep=40n tstrobe=120n
+.param t_release=1n
+.param tstep={t_release+20n} tstrobe={t_release+100n}
 .csparam shift_v={pa1_shift}
+.csparam t_read={t_release+99n}
+.csparam t_stop={t_release+130n}
 
 * ------------------------------------------------------------------------
 * Stimulus
@@ -27,12 +31,15 @@ save v(comp) v(vdd) v(inp) v(inn)
 * Search
 * ------------------------------------------------------------------------
 * The first run decides at zero. Later runs step away from zero on the
-* side the decisions point to, to 0.25, 0.75, 1.75, 3.75 and 7.75 mV,
-* until two runs decide apart, and then bisect between them down to
-* 31.25 uV. Both final ends are runs that decided as the search left them.
+* side the decisions point to, to 0.125, 0.25, 0.75, 1.75, 3.75 and
+* 7.75 mV, until two runs decide apart, and then bisect between them down
+* to 31.25 uV. Both final ends are runs that decided as the search left
+* them. Every step lies on the bisection's grid, so the search ends on the
+* same two inputs whichever step finds the bracket, and the 0.125 mV step
+* saves a run wherever the offset lies within it.
 * An offset beyond 7.75 mV leaves one end unrun and prints 1000 mV. Values
 * live in variables, because reset clears vectors.
-set ends = ( 0.25e-3 0.75e-3 1.75e-3 3.75e-3 7.75e-3 )
+set ends = ( 0.125e-3 0.25e-3 0.75e-3 1.75e-3 3.75e-3 7.75e-3 )
 set probe = 0
 set lo_run = 0
 set hi_run = 0
@@ -41,10 +48,10 @@ set runs = ( )
 while $done eq 0
   alterparam vd = $probe
   reset
-  tran 0.1n 150n
+  tran 0.1n $&t_stop
   set runs = ( $runs x )
   let vdiff = v(inp) - v(inn)
-  meas tran vin_strobe find vdiff at=119n
+  meas tran vin_strobe find vdiff at=$&t_read
   let last = length(v(comp)) - 1
   if v(comp)[last] gt 0.5*v(vdd)[last]
     set hi = $probe

@@ -5,6 +5,7 @@
 .param vd=0.5m
 .param tstep=70n
 .param pa1_shift=0
+.param t_release=20n
 
 * ------------------------------------------------------------------------
 * Stimulus

@@ -4,6 +4,7 @@
 
 .param vbig=-1.2 vsmall=0.9m interval=200n
 .param pa1_shift=0
+.param t_release=20n
 
 * ------------------------------------------------------------------------
 * Stimulus

@@ -7,10 +7,23 @@
 * periods. The block idles from reset, start is seen at edge 49 (20.4 us of
 * idle) and held, so the second conversion follows at edge 63, 14 cycles
 * later. The run ends 11 cycles after the second valid, on the idle window.
-.param period=416.667n
 .param start_rise={48.25*period} start_fall={63.25*period}
 .param step_start={62.5*period} step_edge=10n
 
+* ------------------------------------------------------------------------
+* Clock
+* ------------------------------------------------------------------------
+* A pulse source through a bridge. Its edges restart the integration at
+* every clock edge through the idle windows, where the pins' currents are
+* nanoamperes: the idle power read the same at longest steps of 10 and
+* 40 ns this way, where with the free-running decks' event clock it moved
+* from 0.023 to 0.034 and 0.061 uW at tt as the step grew.
+Vclk     clk      0  pulse(0 {vdd} {period} 1n 1n {period/2-1n} {period})
+abridge_clk [clk] [clk_d] to_digital
+
+* ------------------------------------------------------------------------
+* Mode pins
+* ------------------------------------------------------------------------
 Vsingle  single   0  {vdd}
 Vstart   start    0  pwl(0 0 {start_rise} 0 {start_rise+1n} {vdd}
 +                         {start_fall} {vdd} {start_fall+1n} 0)
