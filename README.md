@@ -242,7 +242,7 @@ comparator core extracted. The table below lists them.
 
 | Parameter | Block run |
 |---|---|
-| bit capacitances and top-plate parasitic, each side | model/blocks/dac_weights.sp: AC with the top plates held (array capacitance) and floating (each bit's share), with the comparator and route load of the converter, once without mismatch and once for each of five fixed mismatch seeds |
+| bit capacitances and top-plate parasitic, each side | model/blocks/dac_weights.sp: AC with the top plates held (array capacitance) and floating (each bit's share, read by reciprocity from the bottom-plate currents with a unit current into the top plate), with the comparator and route load of the converter, once without mismatch and once for each of five fixed mismatch seeds |
 | τ_k(v) of every sampler gate, 0 to 1.2 V | benches/sampler.sp |
 | comparator offset V_os | benches/offset.sp |
 | G1, G2 | benches/preamp.sp |
