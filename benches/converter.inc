@@ -3,10 +3,10 @@
 * ------------------------------------------------------------------------
 
 * The including deck places the converter as xadc, on the nets below, and
-* drives the controller's clock clk_d, single, start and ibias:
-* free_running.inc for the free-running mode, single_shot.inc for the
-* single-shot mode. Rising clock edges fall at whole clock periods, the
-* first one after reset at one period (cycle 0).
+* drives single, start and ibias: free_running.inc for the free-running
+* mode, single_shot.inc for the single-shot mode. Rising clock edges fall
+* at whole clock periods, the first one after reset at one period
+* (cycle 0).
 
 * KLU solves the whole converter's matrix about a third faster than the
 * default solver and reads the same codes. .noise decks keep the default,
@@ -37,10 +37,17 @@ Vpar_vd   par_vd   0 {vd}
 Vpar_vref par_vref 0 {vref}
 
 * ------------------------------------------------------------------------
-* Reset
+* Clock and reset
 * ------------------------------------------------------------------------
+* An event-driven clock: an AND gate whose output feeds its own inverted
+* input after half a period, started by clk_en, which rises half a period
+* before cycle 0. A pulse source reaches the controller through a bridge
+* that reads its crossing at the solver's next time point, which put one
+* strobe of a conversion 0.3 ns late at a 10 ns longest step and 3 ns late
+* at 40 ns; the gate's edges keep exact half periods at any step.
 .param period=416.667n
-Vrst     rst_n 0 pulse(0 {vdd} 200n 1n 1n 1 2)
+Vclk_en  clk_en   0  pwl(0 0 {period/2} 0 {period/2+1n} {vdd})
+Vrst     rst_n    0  pulse(0 {vdd} 200n 1n 1n 1 2)
 
 * ------------------------------------------------------------------------
 * Controller
@@ -52,7 +59,9 @@ Vrst     rst_n 0 pulse(0 {vdd} 200n 1n 1n 1 2)
 * The output vector is {sample, strobe, dac_p[9:0], data[9:0], valid, busy,
 * bias_en}. The n-side bits are the inverted p-side bits, taken at the
 * bridge, and so is bias_en_b, which gates the bench's bias generator.
-abridge_in  [rst_n comp single start] [rst_n_d comp_d single_d start_d] to_digital
+abridge_in  [clk_en rst_n comp single start] [clk_en_d rst_n_d comp_d single_d start_d] to_digital
+aclock      [clk_en_d ~clk_d] clk_d half_period
+.model half_period d_and(rise_delay={period/2} fall_delay={period/2})
 acontroller [clk_d rst_n_d comp_d single_d start_d]
 + [sample_d strobe_d
 +  dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d

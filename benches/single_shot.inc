@@ -11,15 +11,15 @@
 .param step_start={62.5*period} step_edge=10n
 
 * ------------------------------------------------------------------------
-* Clock
+* Integration
 * ------------------------------------------------------------------------
-* A pulse source through a bridge. Its edges restart the integration at
-* every clock edge through the idle windows, where the pins' currents are
-* nanoamperes: the idle power read the same at longest steps of 10 and
-* 40 ns this way, where with the free-running decks' event clock it moved
-* from 0.023 to 0.034 and 0.061 uW at tt as the step grew.
-Vclk     clk      0  pulse(0 {vdd} {period} 1n 1n {period/2-1n} {period})
-abridge_clk [clk] [clk_d] to_digital
+* Trapezoidal integration rings on stiff nodes through the idle windows,
+* where the pins carry nanoamperes: with the event clock of converter.inc
+* the idle power at tt (vd = -0.165234) read 0.034 and 0.061 uW at longest
+* steps of 10 and 40 ns. xmu = 0.45 damps the ringing and reads 0.0229 uW,
+* as Gear integration (0.0228 uW) and the earlier pulse clock, whose edges
+* restarted the integration twice a period (0.0228 uW at both steps), did.
+.option xmu=0.45
 
 * ------------------------------------------------------------------------
 * Mode pins

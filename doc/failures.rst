@@ -224,6 +224,37 @@ own currents, and idle power is their power at the pin voltages, vdd and
 the current into ibias included, over the last 2.5 µs of the run, at least
 2 µs after valid.
 
+3.5 Clock edges read at the solver's time points
+-----------------------------------------------
+
+The converter benches drove the controller's clock from a pulse source
+through an adc_bridge, which reads a crossing at the first solver time
+point after it. Raising the converter's longest step from 10 ns to 40 ns to
+shorten CI put the fifth strobe of a conversion 3.3 ns late (2921.369 ns in
+place of 2918.069 ns, binary at tt, vd = 0.165234), and at 10 ns the same
+strobe was already 0.3 ns late while the other nine fell on their periods
+within 2 ps.
+
+Fix: the free-running benches clock the controller from an event-driven
+gate (benches/free_running.inc) whose edges keep exact half periods at any
+step, and take a 40 ns longest step. All ten strobes then fall a whole
+period apart at either step, and the residues before each decision moved
+by 6 µV at most from the old bench (binary at tt, vd = 0.165234, and a
+split mismatch sample at ss_cold, vd = -0.001171875), against 0.99 mV from
+the nearest threshold. ``signoff sim`` of the converter bench, binary at tt
+(58 runs) and split at ss_cold (38 runs), read every code as before; the
+power, averaged from the source currents at the solver's time points,
+moved by up to 0.46 µW (1.2 %).
+
+The single-shot benches take the same clock. Their idle windows then ran
+without the pulse edges that had restarted the integration twice a period,
+and trapezoidal integration rang on stiff nodes: the idle power at tt
+(vd = -0.165234) read 0.034 and 0.061 µW at longest steps of 10 and 40 ns,
+where the pulse clock had read 0.0228 µW at both. With ngspice's xmu = 0.45,
+which damps the trapezoidal rule slightly (benches/single_shot.inc), it
+reads 0.0229 µW, and Gear integration reads 0.0228 µW. The run takes a
+fifth fewer Newton iterations than with the pulse clock.
+
 4 Split DAC
 ===========
 
