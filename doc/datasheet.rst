@@ -34,7 +34,7 @@ The main figures are listed below, each at its worst corner.
      - 10 bit, 200 kS/s
      - design
    * - ENOB, near-Nyquist sine, -0.1 dBFS
-     - 9.92 bit
+     - 9.93 bit
      - model, ff_hot
    * - Code error, eight held inputs
      - 0 LSB
@@ -43,7 +43,10 @@ The main figures are listed below, each at its worst corner.
      - 0.52 mV
      - extracted core, ss_cold
    * - Power at 1.8 V, 27 °C, 200 kS/s
-     - 53.4 µW
+     - 50.3 µW
+     - transistors and flow
+   * - Idle power in single-shot mode, 1.8 V, 27 °C
+     - 0.184 µW
      - transistors and flow
    * - Comparator core area
      - 2717 µm²
@@ -214,7 +217,7 @@ The cycle counts and rates of both modes are listed below.
 ============================
 
 The figures below come from one ``bash .ci/run`` in a fresh clone of commit
-2ca2e18 of the project on 2026-12-24, which runs ``signoff run`` on every
+4dfbf48 of the project on 2026-12-24, which runs ``signoff run`` on every
 configuration in signoff/, unless a row names another run. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V,
 -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low).
 The source column says what was simulated: *extracted core* is the drawn
@@ -263,9 +266,9 @@ with parameters from block runs at that corner.
      - transistors and model (make sine)
    * - ENOB, 4096 points, 99.56 kHz, -0.1 dBFS, worst of five DAC mismatch
        seeds
-     - 9.93 bit
      - 9.94 bit
-     - 9.92 bit
+     - 9.94 bit
+     - 9.93 bit
      - ≥ 9.0 bit (9.5 stretch)
      - model (model)
    * - SINAD, same record
@@ -305,19 +308,19 @@ with parameters from block runs at that corner.
      - ±1 LSB
      - model and transistors (agreement)
    * - Power from vdd, vref, vcm and ibias
-     - 38.2 to 40.9 µW
+     - 38.4 to 41.2 µW
      -
      -
      - 
      - transistors (converter)
    * - Controller power, OpenSTA default activity
-     - 12.5 µW
+     - 9.13 µW
      -
      -
      -
      - routed controller (flow)
    * - Total power
-     - 53.4 µW
+     - 50.3 µW
      -
      -
      - ≤ 250 µW
@@ -327,8 +330,8 @@ The DNL, INL and missing codes come from ``make linearity`` of 2026-12-23
 (doc/linearity.rst), which takes each corner's parameters from its own
 ``signoff sim signoff/jabsar.toml model`` run. The power row of the
 specification (≤ 250 µW) is judged by sign-off on the transistor figure
-alone, 40.9 µW at worst, and the controller's share from the flow brings it
-to 53.4 µW.
+alone, 41.2 µW at worst, and the controller's share from the flow brings it
+to 50.3 µW.
 
 5.2 Comparator
 --------------
@@ -398,9 +401,9 @@ to 53.4 µW.
      - ≤ 200 ns
      - extracted core (resolve)
    * - Peak of the latch inputs over a conversion
-     - 1.506 V
-     - 1.539 V
-     - 1.474 V
+     - 1.504 V
+     - 1.540 V
+     - 1.473 V
      - ≤ 1.98 V
      - transistors (converter)
 
@@ -437,21 +440,21 @@ kT/C of Cos1 and Cos2 referred through the preamplifier gains.
      - ≤ 100 Ω
      - schematic (reset)
    * - Shortest release step
-     - 4.34 ns
-     - 6.96 ns
-     - 3.23 ns
+     - 4.94 ns
+     - 7.94 ns
+     - 3.73 ns
      - ≥ 2 ns
      - schematic (timing)
    * - Sampler to bottom-plate switch gap
-     - 3.68 ns
-     - 4.71 ns
-     - 3.10 ns
+     - 3.91 ns
+     - 5.12 ns
+     - 3.34 ns
      - ≥ 2 ns
      - schematic (timing)
    * - Top-plate capacitance outside the array, each side
-     - 363 fF
-     - 370 fF
-     - 370 fF
+     - 368 fF
+     - 375 fF
+     - 373 fF
      -
      - schematic DAC, extracted core (model)
 
@@ -474,23 +477,91 @@ extracted parasitics.
      - 0
      - 0
    * - Worst setup slack (slow corner)
-     - 15.8 ns
+     - 15.1 ns
      - ≥ 0
    * - Worst hold slack (fast corner)
-     - 0.172 ns
+     - 0.170 ns
      - ≥ 0
-   * - Cells, including 67 well taps
-     - 269
+   * - Cells, including 72 well taps
+     - 304
      -
    * - Cell area
-     - 2322 µm²
+     - 2592 µm²
      -
    * - Failed checks of the self-checking testbench around the model
-     - 0 of 249 555
+     - 0 of 748 236
      - 0
    * - Unknown output bits after reset, Icarus
      - 0
      - 0
+
+5.5 Single-shot mode
+--------------------
+
+Each single-shot run (benches/single.sp and single_split.sp) idles the
+block from reset for 20.4 µs with its bias off, converts the held input vd
+on a start, and converts -vd straight after, with start held high. The
+chip's bias generator is a gated pfet mirror in the bench. Both variants
+are listed as binary / split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 14 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source (bench)
+   * - Code error of the first conversion after 20.4 µs of idle, eight
+       held inputs
+     - 0 / 0 LSB
+     - 0 / 0 LSB
+     - 0 / 0 LSB
+     - ±2 LSB
+     - transistors (single)
+   * - Code error of the second conversion, -vd, 14 cycles later
+     - 0 / 0 LSB
+     - 0 / 0 LSB
+     - 0 / 0 LSB
+     - ±2 LSB
+     - transistors (single)
+   * - Bias node at the end of the wake cycle, against its settled value
+     - within 6e-6 %
+     - within 5e-6 %
+     - within 6e-5 %
+     - ±1 %
+     - transistors (single)
+   * - Idle power of the block, eight inputs
+     - 0.022 µW
+     -
+     - 0.427 to 0.615 / 0.425 to 0.614 µW
+     - ≤ 1 µW at ff_hot
+     - transistors (single; flow at tt)
+   * - Idle power of the routed controller, clock gated
+     - 0.162 µW
+     -
+     -
+     -
+     - routed controller (flow, VCD of its final netlist)
+   * - Idle power, block and controller
+     - 0.184 / 0.183 µW
+     -
+     -
+     - ≤ 1 µW
+     - transistors and routed controller (flow)
+
+The block's idle power is the pins' power over the last 2.5 µs of the run,
+at least 2 µs after valid, with vdd, vref, vcm and the current into ibias
+read between the decoupled pins and the block. At tt the flow bench runs
+the single-shot deck at vd = 0.165234 (0.0222 / 0.0218 µW) and adds the
+controller's idle power, of which 1.2 nW is leakage, 62.2 nW the clock gate
+and 98.3 nW the clock net up to it. At ff_hot most of the block's
+idle power is the leakage of five standard pfets in the drawn comparator
+core's latch and buffer (doc/failures.rst, section 5.1). A single
+conversion takes 13 cycles from the start edge (184 kS/s at most), and back
+to back 14 (171 kS/s).
 
 6 Curves
 ========
@@ -587,7 +658,7 @@ layouts and the DAC cells, samplers and timing from their schematics.
      - transistors and model (make sine)
    * - ENOB, 4096 points, 99.56 kHz, -0.1 dBFS, worst of five DAC mismatch
        seeds
-     - 9.86 bit
+     - 9.85 bit
      - 9.85 bit
      - 9.80 bit
      - ≥ 9.0 bit (9.5 stretch)
@@ -617,15 +688,15 @@ layouts and the DAC cells, samplers and timing from their schematics.
      - ±1 LSB
      - model and transistors (agreement)
    * - Power from vdd, vref, vcm and ibias
-     - 34.9 to 35.3 µW
+     - 34.8 to 35.5 µW
      -
      -
      - ≤ 250 µW
      - transistors (converter)
    * - Lowest and highest va from release to the end of a conversion
-     - -0.060 V, 1.250 V
+     - -0.059 V, 1.250 V
      - -0.055 V, 1.248 V
-     - -0.061 V, 1.253 V
+     - -0.061 V, 1.254 V
      - ≥ -0.15 V, ≤ 1.35 V
      - transistors (converter)
    * - Off current of the va resets, va at code 31 and 0.15 V beyond vss
@@ -639,8 +710,8 @@ layouts and the DAC cells, samplers and timing from their schematics.
 The DNL, INL and SFDR come from ``make linearity`` of 2026-12-23
 (doc/linearity_split.rst). The DNL's largest step sits at the MSB carry,
 where unit mismatch acts most (0.18 % a unit, about 0.32 LSB at 1 sigma).
-With the controller's 12.5 µW from the flow the split variant draws
-47.8 µW at most.
+With the controller's 9.13 µW from the flow the split variant draws
+44.7 µW at most.
 
 7.2 Comparator on the split top plates
 --------------------------------------
@@ -708,9 +779,9 @@ reset gates, about 0.5 pF a side against 9.5 pF in the binary variant.
      - ≤ 300 µV
      - extracted core (model)
    * - Peak of the latch inputs over a conversion
-     - 1.506 V
-     - 1.538 V
-     - 1.475 V
+     - 1.504 V
+     - 1.539 V
+     - 1.473 V
      - ≤ 1.98 V
      - transistors (converter)
 
@@ -740,15 +811,15 @@ reset gates, about 0.5 pF a side against 9.5 pF in the binary variant.
      - ≤ 1.2 kΩ
      - schematic (reset)
    * - Shortest release step
-     - 4.36 ns
-     - 6.96 ns
-     - 3.27 ns
+     - 4.98 ns
+     - 7.92 ns
+     - 3.73 ns
      - ≥ 2 ns
      - schematic (timing)
    * - Sampler to bottom-plate switch gap
-     - 3.63 ns
-     - 4.65 ns
-     - 3.08 ns
+     - 3.87 ns
+     - 5.06 ns
+     - 3.32 ns
      - ≥ 2 ns
      - schematic (timing)
    * - Worst main-array bit weight error, top held

@@ -203,7 +203,9 @@ and what covers it.
      - idle_power at tt on both variants: the block's idle power from the
        single-shot transient plus the routed controller's from a VCD of
        its final netlist idling in single-shot mode (flow bench),
-       analog_idle_power at ff_hot (single bench)
+       analog_idle_power at ff_hot (single bench); in the CI run of
+       4dfbf48, 0.184 and 0.183 µW at tt (0.162 µW of it the controller's)
+       and at most 0.615 and 0.614 µW at ff_hot
    * - 19
      - Repeating every locked row for the variant, with its own rows,
        doubles the CPU time of CI to near 60 minutes against the 30-minute
@@ -213,7 +215,11 @@ and what covers it.
        and the CPU time of each configuration recorded.
      - the converter's longest time step raised from 2 ns to 10 ns, which
        left the residues of a conversion unchanged to 1 µV; per-bench CPU
-       time and the whole CI time in the README
+       time and the whole CI time in the README. For the single-shot
+       mode's runs: the DAC shares read by reciprocity, the offset search's
+       earlier release and 0.125 mV step, and an event clock with a 40 ns
+       step in the converter decks (doc/failures.rst, section 3.5); the CI
+       run of 4dfbf48 took 27 min 57 s and 213.1 CPU minutes
    * - 20
      - With 2 µm units at cap low the top plate is 0.24 pF, the
        attenuation 0.81 and the top reset's injection mismatch 0.37 mV, so
@@ -229,7 +235,8 @@ and what covers it.
      - 14 cycles (171 kS/s) quoted for back-to-back conversions.
      - logic bench (model/jabsar_model_tb.sv), start held high with valid
        exactly 14 cycles apart; single_second on both variants at every
-       corner, converted back to back after single_first
+       corner, converted back to back after single_first (0 LSB on all
+       eight inputs in the CI run of 4dfbf48)
 
 3 Split variant as built
 ========================

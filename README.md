@@ -310,7 +310,7 @@ controller's, which gives idle_power_uw.
 ### 7.1 Binary variant
 
 The figures below come from one run of `bash .ci/run` in a fresh clone of
-commit 2ca2e18 on 2026-12-24 with an empty HOME, which runs `signoff run`
+commit 4dfbf48 on 2026-12-24 with an empty HOME, which runs `signoff run`
 on signoff/comparator.toml, jabsar.toml, jabsar_split.toml and
 split_array.toml side by side. All four ended SIGNOFF PASS. The figures are
 read from the runs' per-corner values
@@ -341,20 +341,25 @@ res and cap low). doc/datasheet.rst gives the same figures as a datasheet.
 | comparator_noise (estimate) | ≤ 300 µV | 128.2 µV | 112.4 µV | 144.7 µV | model | extracted core |
 | conversion_typical, conversion (eight inputs) | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | converter | transistors |
 | conversion_mismatch, 5 samples, 10 inputs | ±2 LSB | 0 LSB | 0 LSB | | converter | transistors |
-| latch_input_peak | ≤ 1.98 V | 1.506 V | 1.539 V | 1.474 V | converter | transistors |
+| latch_input_peak | ≤ 1.98 V | 1.504 V | 1.540 V | 1.473 V | converter | transistors |
 | back_to_back, codes 20 and 1003, each straight after the other | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | back_to_back | transistors |
-| power | ≤ 250 µW | 38.2 to 40.9 µW | | | converter | transistors |
-| enob, worst of five DAC mismatch seeds | ≥ 9.0 bit | 9.93 bit | 9.94 bit | 9.92 bit | model | model |
-| enob_stretch | ≥ 9.5 bit | 9.93 bit | 9.94 bit | 9.92 bit | model | model |
+| power | ≤ 250 µW | 38.4 to 41.2 µW | | | converter | transistors |
+| enob, worst of five DAC mismatch seeds | ≥ 9.0 bit | 9.94 bit | 9.94 bit | 9.93 bit | model | model |
+| enob_stretch | ≥ 9.5 bit | 9.94 bit | 9.94 bit | 9.93 bit | model | model |
 | model_agreement, eight inputs | ±1 LSB | 0 LSB | 0 LSB | 0 LSB | agreement | model and transistors |
-| logic_bench | 0 | 0 failures of 249 555 checks | | | logic | model in Icarus |
+| logic_bench | 0 | 0 failures of 748 236 checks | | | logic | model in Icarus |
 | logic_reset | 0 | 0 unknown output bits | | | logic | controller in Icarus |
 | flow_violations | 0 | 0 | | | flow | routed controller |
-| flow_setup_slack, flow_hold_slack | ≥ 0 | 15.835 ns, 0.172 ns | | | flow | routed controller |
+| flow_setup_slack, flow_hold_slack | ≥ 0 | 15.104 ns, 0.170 ns | | | flow | routed controller |
 | sampler_tau_spread | ≤ 1.5 ns | 0.18 ns | 0.99 ns | 0.10 ns | sampler | schematic |
 | reset_ron | ≤ 100 Ω | 15.8 Ω | 81.4 Ω | 11.2 Ω | reset | schematic |
-| release_step | ≥ 2 ns | 4.34 ns | 6.96 ns | 3.23 ns | timing | schematic |
-| closing_order | ≥ 2 ns | 3.68 ns | 4.71 ns | 3.10 ns | timing | schematic |
+| release_step | ≥ 2 ns | 4.94 ns | 7.94 ns | 3.73 ns | timing | schematic |
+| closing_order | ≥ 2 ns | 3.91 ns | 5.12 ns | 3.34 ns | timing | schematic |
+| single_first, after 20.4 µs of idle, eight inputs | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | single | transistors |
+| single_second, −vd straight after, eight inputs | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | single | transistors |
+| wake_bias, bias node at the end of the wake cycle | ±1 % | 6×10⁻⁶ % | −4×10⁻⁶ % | −6×10⁻⁵ % | single | transistors |
+| analog_idle_power, eight inputs | ≤ 1 µW | | | 0.427 to 0.615 µW | single | transistors |
+| idle_power, block and controller | ≤ 1 µW | 0.184 µW | | | flow | transistors and routed controller |
 
 "Transistors" means the whole converter with the extracted comparator core.
 The eight held inputs convert to their ideal codes (20, 160, 301, 441, 582,
@@ -364,15 +369,25 @@ transistors and in the model alike. The ten inputs of conversion_mismatch
 five samples at tt and ss_cold. In every back_to_back run the first
 conversion, from reset, and the second, of the opposite full scale, both
 read their ideal codes. The power row is judged at tt on the
-transistors. The flow puts the controller at 12.5 µW at typical with
-OpenSTA's default activity, which brings the block to 53.4 µW at most. The
+transistors. The flow puts the controller at 9.13 µW at typical with
+OpenSTA's default activity, which brings the block to 50.3 µW at most. The
 flow rows are timed with the ss −40 °C 1.60 V library (setup) and the ff
 −40 °C 1.95 V library (hold). The logic rows are judged at tt only, because
 a logic simulation has no analog corner.
 
+In single-shot mode the eight held inputs convert to their ideal codes
+after 20.4 µs of idle and again, at −vd, straight after, at every corner,
+and the bias node ends the wake cycle within 6×10⁻⁵ % of its settled
+value. Idle, the block draws 0.022 µW at tt (the pins' power over the last
+2.5 µs of the single-shot run at vd = 0.165234 in the flow bench) and the
+routed controller 0.162 µW (leakage 1.2 nW, the clock gate 62.2 nW and the
+clock net up to it 98.3 nW, from a VCD of its final netlist idling), 0.184
+µW in all. At ff_hot the block's idle power is 0.427 to 0.615 µW over the
+eight inputs.
+
 The model's parameters at tt, ss_cold and ff_hot were: comparator offset
 0.138, 0.108 and 0.137 mV, amplifying-state noise 87.9, 77.1 and 99.0 µV,
-top-plate capacitance outside the array 363, 370 and 370 fF a side, and a
+top-plate capacitance outside the array 368, 375 and 373 fF a side, and a
 largest sampler τ (any bit) of 0.47, 1.29 and 0.30 ns. `make linearity` (doc/linearity.rst,
 2026-12-23) read a DNL within −0.13 and +0.16 LSB, an INL within −0.15 and
 +0.16 LSB and no missing code at every corner.
@@ -403,29 +418,34 @@ schematics with estimated wire loads.
 | comparator_noise (estimate) | ≤ 300 µV | 128.3 µV | 112.5 µV | 144.9 µV | model | extracted core |
 | conversion_typical, conversion (eight inputs) | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | converter | transistors |
 | conversion_boundary, 5 samples, codes 31, 32, 511, 512, 991, 992 | ±2 LSB | 0 LSB | 0 LSB | | converter | transistors |
-| latch_input_peak | ≤ 1.98 V | 1.506 V | 1.538 V | 1.475 V | converter | transistors |
+| latch_input_peak | ≤ 1.98 V | 1.504 V | 1.539 V | 1.473 V | converter | transistors |
 | back_to_back, codes 20 and 1003, each straight after the other | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | back_to_back | transistors |
-| va_low | ≥ −0.15 V | −0.060 V | −0.055 V | −0.061 V | converter | transistors |
-| va_high | ≤ 1.35 V | 1.250 V | 1.248 V | 1.253 V | converter | transistors |
-| power | ≤ 250 µW | 34.9 to 35.3 µW | | | converter | transistors |
-| enob, worst of five DAC mismatch seeds | ≥ 9.0 bit | 9.86 bit | 9.85 bit | 9.80 bit | model | model |
-| enob_stretch | ≥ 9.5 bit | 9.86 bit | 9.85 bit | 9.80 bit | model | model |
+| va_low | ≥ −0.15 V | −0.059 V | −0.055 V | −0.061 V | converter | transistors |
+| va_high | ≤ 1.35 V | 1.250 V | 1.248 V | 1.254 V | converter | transistors |
+| power | ≤ 250 µW | 34.8 to 35.5 µW | | | converter | transistors |
+| enob, worst of five DAC mismatch seeds | ≥ 9.0 bit | 9.85 bit | 9.85 bit | 9.80 bit | model | model |
+| enob_stretch | ≥ 9.5 bit | 9.85 bit | 9.85 bit | 9.80 bit | model | model |
 | model_agreement, eight inputs | ±1 LSB | 0 LSB | 0 LSB | 0 LSB | agreement | model and transistors |
 | logic_bench, logic_reset, flow rows | as above | as above | | | logic, flow | the same controller |
 | sampler_tau_spread | ≤ 1.5 ns | 0.15 ns | 0.83 ns | 0.09 ns | sampler | schematic and extracted array |
 | reset_ron | ≤ 1.2 kΩ | 118.7 Ω | 623.5 Ω | 83.9 Ω | reset | schematic |
-| release_step | ≥ 2 ns | 4.36 ns | 6.96 ns | 3.27 ns | timing | schematic and extracted array |
-| closing_order | ≥ 2 ns | 3.63 ns | 4.65 ns | 3.08 ns | timing | schematic and extracted array |
+| release_step | ≥ 2 ns | 4.98 ns | 7.92 ns | 3.73 ns | timing | schematic and extracted array |
+| closing_order | ≥ 2 ns | 3.87 ns | 5.06 ns | 3.32 ns | timing | schematic and extracted array |
 | va_reset_leak, va at code 31 and 0.15 V beyond vss and vref | ≤ 0.5 nA | | | 0.215 nA | va_leak | extracted array |
 | main_weight_error (split_array.toml) | ≤ 0.25 LSB | 0.028 LSB | 0.024 LSB | 0.034 LSB | split_array | extracted array alone |
 | sub_weight_error (split_array.toml) | ≤ 0.25 LSB | 0.019 LSB | 0.128 LSB | 0.170 LSB | split_array | extracted array alone |
+| single_first, after 20.4 µs of idle, eight inputs | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | single | transistors |
+| single_second, −vd straight after, eight inputs | ±2 LSB | 0 LSB | 0 LSB | 0 LSB | single | transistors |
+| wake_bias, bias node at the end of the wake cycle | ±1 % | 6×10⁻⁶ % | −5×10⁻⁶ % | −6×10⁻⁵ % | single | transistors |
+| analog_idle_power, eight inputs | ≤ 1 µW | | | 0.425 to 0.614 µW | single | transistors |
+| idle_power, block and controller | ≤ 1 µW | 0.183 µW | | | flow | transistors and routed controller |
 
 The eight held inputs convert to their ideal codes at all three corners, on
 the transistors and in the model alike, and the six codes either side of
 the first, middle and last sub-array carries convert to their ideal codes
 in all five samples at tt and ss_cold. va stays within 0.07 V of the
 0 V to 1.2 V range from release to the end of every conversion. The
-controller's 12.5 µW brings the split variant to 47.8 µW at most.
+controller's 9.13 µW brings the split variant to 44.7 µW at most.
 
 The row comparator_offset judges the top-plate difference at the decision,
 as the binary variant's does. comparator_offset_input judges the
@@ -439,7 +459,7 @@ does, which moved sub_weight_error at ff_hot from 0.172 to 0.170 LSB.
 
 The model's parameters at tt, ss_cold and ff_hot were: comparator offset
 0.141, 0.122 and 0.135 mV, amplifying-state noise 87.9, 77.1 and 99.0 µV,
-top-plate capacitance outside the bit weights 99, 102 and 109 fF a side, and
+top-plate capacitance outside the bit weights 93, 94 and 98 fF a side, and
 a largest sampler τ of 0.41, 1.08 and 0.27 ns. `make linearity`
 (doc/linearity_split.rst, 2026-12-23) read a DNL within −0.50 and +0.25 LSB,
 an INL within −0.37 and +0.32 LSB and no missing code at every corner. The
@@ -448,7 +468,7 @@ largest DNL step sits at the MSB carry, where the main array's unit mismatch
 
 ### 7.3 Planted faults
 
-All six planted faults were caught in that run. The table below gives each
+All seven planted faults were caught in that run. The table below gives each
 with the row that failed.
 
 | Fault | Configuration | Slip | Row and figure |
@@ -456,7 +476,8 @@ with the row that failed.
 | tests/faults/preamp_diode_short.patch | jabsar_split.toml | diode loads drawn and listed with four fingers a side | preamp1_conductance −1000 µS (a latched stage) at tt, −8.8 µS or less elsewhere |
 | tests/faults/in2p_along_s2.patch | comparator.toml | in2p routed along the S2 control line, DRC and LVS clean | core_offset 3.89 to 5.86 mV at the three corners |
 | tests/faults/dac_bit8_units.patch | jabsar.toml | bit 8's capacitor line copied from bit 7 with 128 units | enob 2.52 bit at every corner, through the DAC block run |
-| tests/faults/trial_bit_kept.patch | jabsar_split.toml | the controller keeps a trial bit when comp is 0 | logic_bench 3337 failures |
+| tests/faults/trial_bit_kept.patch | jabsar_split.toml | the controller keeps a trial bit when comp is 0 | logic_bench 3426 failures |
+| tests/faults/bias_skips_wake.patch | jabsar_split.toml | bias_en loaded from the conversion term, so it rises at cycle 0 and the wake cycle runs without bias | logic_bench 160 failures |
 | tests/faults/split_reset_narrow.patch | jabsar_split.toml | the split DAC's top-plate reset nfet drawn at a tenth of its width | reset_ron 5465 Ω at ss_cold |
 | tests/faults/bridge_plain_unit.patch | split_array.toml | the bridge drawn and listed as a plain unit, leaving out va's parasitic | sub_weight_error 0.86 to 1.20 LSB at the three corners |
 
@@ -517,17 +538,74 @@ ngspice's devices are silent in transient.
 
 ## 8 Simulation time
 
-With the single-shot mode, `bash .ci/run` on a fresh clone of commit
-aea21db with an empty HOME ended with all four configurations SIGNOFF PASS
-in 30 min 45 s of wall time and 239.6 CPU minutes (user 233.9 and system
-5.7 minutes) on this 8-core machine, 45 s over the 30-minute aim and within
-240 CPU minutes. The mode's 48 single-shot runs, two conversions and 28 idle
-cycles each, take about 50 s of CPU time a run, and no saving elsewhere
-paid for them yet. The figures of sections 7.1 and 7.2 below are those of
-the earlier run of 2ca2e18; the single-shot rows' figures of that run of
-aea21db are in its spec/values.csv and were not yet copied here.
+`bash .ci/run` on a fresh clone of commit 4dfbf48 with an empty HOME ended
+with all four configurations SIGNOFF PASS in 27 min 57 s of wall time and
+213.1 CPU minutes (user 208.2 and system 4.9 minutes of `time bash
+.ci/run`) on this 8-core machine, within the 30-minute aim and 240 CPU
+minutes. `signoff run signoff/jabsar.toml` spent 1546 s on its rows and
+63 s on its planted fault, and jabsar_split.toml 1618 s and 44 s.
 
-The CI run of section 7 took 26 min 6 s of wall time and 202 CPU minutes
+The single-shot mode had brought the same run of aea21db to 30 min 45 s and
+239.6 CPU minutes: its 48 single-shot runs, two conversions and 28 idle
+cycles each, took about 50 s of CPU time a run. Four changes paid for them
+without dropping a row, corner, sample or input.
+
+- The DAC block run of the model and agreement benches reads each bit's
+  share of a floating top plate by reciprocity: with a unit AC current into
+  the top plate, each bottom plate's source carries that bit's share, so
+  one AC run reads a side's eleven shares in place of eleven runs, and one
+  run reads both arrays' capacitance in place of two
+  (model/blocks/dac_weights.sp). On mismatch seed 3 at ss_cold and ff_hot of
+  both variants all 24 figures of the run read the same to eleven digits,
+  and `signoff sim signoff/jabsar_split.toml model --corner ff_hot` read
+  the same ENOB, 9.8044 bit. A DAC block run took 1.3 to 1.8 s in place
+  of 3.6 to 6.0 s on the five runs timed.
+- The offset benches open S1 1 ns after the operating point in place of
+  20 ns, as nothing moves before it, so each run lasts 131 ns in place of
+  150 ns, and the search steps out to 0.125 mV before 0.25 mV on the same
+  31.25 µV grid, which saves a run wherever the offset lies within
+  0.125 mV and ends on the same two inputs: the 300 searches of the CI run
+  of 4dfbf48 took 5.16 runs each, against 5.43 in that of aea21db.
+  `signoff sim` of comparator_offset at every corner and
+  comparator_offset_shift, both variants, read 298 of the 300 figures in
+  the same 31.25 µV bin as before, within 1 µV, and split sample 20 at
+  ss_cold 25 µV lower with either shift.
+- The converter decks clock the controller from an event-driven gate in
+  place of a pulse source read through a bridge, and the free-running decks
+  take a 40 ns longest step in place of 10 ns (doc/failures.rst,
+  section 3.5): 11 % fewer Newton iterations in a conversion (10 421 to
+  9 233, binary at tt, vd = 0.165234). `signoff sim` of the converter bench,
+  binary at tt and split at ss_cold, read every code as before and moved
+  the power by up to 1.2 %.
+- The single-shot decks take the same clock and damp the trapezoidal rule
+  with xmu = 0.45, which reads the idle power as before (0.0229 µW in place
+  of 0.0228 µW at tt) with a fifth fewer Newton iterations. `signoff sim`
+  of the single bench at ff_hot, both variants, and at ss_cold, binary,
+  read every code as before and the idle power within 0.0001 µW.
+
+A CI run of 628cbc5, with the first three changes, took 30 min 13 s and
+232.6 CPU minutes. One run's time varies on this machine: the table below
+sums, for each bench, the wall time of its runs in the CI runs of aea21db
+and 4dfbf48, read from the run folders, with nine runs sharing eight cores
+in both, and the benches that did not change (resolve, timing, reset, flow)
+read 5 to 17 % less in the second.
+
+| Bench | Runs, binary / split | Minutes of runs at aea21db | Minutes of runs at 4dfbf48 | Change |
+|---|---|---|---|---|
+| converter | 124 / 84 | 87 | 84 | −3 % |
+| single | 24 / 24 | 42 | 36 | −13 % |
+| agreement | 24 / 24 | 39 | 32 | −19 % |
+| offset | 90 / 90 | 32 | 27 | −16 % |
+| offset_shift | 60 / 60 | 18 | 16 | −11 % |
+| resolve | 3 / 3 | 15 | 14 | −5 % |
+| back_to_back | 6 / 6 | 9 | 7 | −19 % |
+| model | 3 / 3 | 9 | 6 | −29 % |
+| flow | 1 / 1 | 6 | 5 | −12 % |
+| timing | 3 / 3 | 5 | 4 | −17 % |
+| reset, preamp, logic, sampler, va_leak | | 4 | 3 | |
+| all | | 263 | 233 | −11 % |
+
+Before the mode, the CI run of 2ca2e18 took 26 min 6 s of wall time and 202 CPU minutes
 (user and system time of `time bash .ci/run`) on this 8-core machine,
 against the 30-minute aim of the specification and 240 CPU minutes. The
 same run of commit 6ef07dc took 50 min 53 s and 326 CPU minutes on a fresh
@@ -641,7 +719,9 @@ inputs of the agreement row do not see this, and a constant delay does not
 change the ENOB, but a model code of a fast input can differ from the
 transistors' by a few LSB (section 7.5). The crossings of section 7.4 were
 not repeated with the present offset bench or with the back_to_back bench,
-the single-shot bench or the hvt logic pfets of the timing and DAC cells.
+the single-shot bench or the hvt logic pfets of the timing and DAC cells,
+and neither they nor the sine of section 7.5 with the event clock that the
+converter decks now take.
 
 In single-shot mode the block's idle power at ff_hot is mostly the leakage
 of five standard pfets in the drawn comparator core's latch and buffer
