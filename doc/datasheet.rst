@@ -533,8 +533,8 @@ are listed as binary / split.
      - within 6e-5 %
      - ±1 %
      - transistors (single)
-   * - Idle power of the block, eight inputs
-     - 0.022 µW
+   * - Idle power of the block, eight inputs (tt: vd = 0.165234)
+     - 0.0222 / 0.0218 µW
      -
      - 0.427 to 0.615 / 0.425 to 0.614 µW
      - ≤ 1 µW at ff_hot
