@@ -543,7 +543,10 @@ with all four configurations SIGNOFF PASS in 27 min 57 s of wall time and
 213.1 CPU minutes (user 208.2 and system 4.9 minutes of `time bash
 .ci/run`) on this 8-core machine, within the 30-minute aim and 240 CPU
 minutes. `signoff run signoff/jabsar.toml` spent 1546 s on its rows and
-63 s on its planted fault, and jabsar_split.toml 1618 s and 44 s.
+63 s on its planted fault, and jabsar_split.toml 1618 s and 44 s. A second
+run on a fresh clone of 242f30b, which changes only the documents, read the
+same per-corner values in 28 min 10 s and 217.0 CPU minutes (user 212.1
+and system 5.0 minutes).
 
 The single-shot mode had brought the same run of aea21db to 30 min 45 s and
 239.6 CPU minutes: its 48 single-shot runs, two conversions and 28 idle
