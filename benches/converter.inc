@@ -41,10 +41,9 @@ Vpar_vref par_vref 0 {vref}
 * ------------------------------------------------------------------------
 * An event-driven clock: an AND gate whose output feeds its own inverted
 * input after half a period, started by clk_en, which rises half a period
-* before cycle 0. A pulse source reaches the controller through a bridge
-* that reads its crossing at the solver's next time point, which put one
-* strobe of a conversion 0.3 ns late at a 10 ns longest step and 3 ns late
-* at 40 ns; the gate's edges keep exact half periods at any step.
+* before cycle 0. Its edges keep exact half periods at any time step,
+* where a pulse source read through a bridge put a strobe up to 3.3 ns
+* late at a 40 ns step (doc/failures.rst, section 3.5).
 .param period=416.667n
 Vclk_en  clk_en   0  pwl(0 0 {period/2} 0 {period/2+1n} {vdd})
 Vrst     rst_n    0  pulse(0 {vdd} 200n 1n 1n 1 2)

@@ -557,9 +557,10 @@ without dropping a row, corner, sample or input.
   share of a floating top plate by reciprocity: with a unit AC current into
   the top plate, each bottom plate's source carries that bit's share, so
   one AC run reads a side's eleven shares in place of eleven runs, and one
-  run reads both arrays' capacitance in place of two
-  (model/blocks/dac_weights.sp). On mismatch seed 3 at ss_cold and ff_hot of
-  both variants all 24 figures of the run read the same to eleven digits,
+  run reads both arrays' capacitance in place of two, in one include that
+  both variants' decks share (model/blocks/dac_weights.inc). On mismatch
+  seed 3 at ss_cold and ff_hot of both variants all 24 figures of the run
+  read the same to eleven digits,
   and `signoff sim signoff/jabsar_split.toml model --corner ff_hot` read
   the same ENOB, 9.8044 bit. A DAC block run took 1.3 to 1.8 s in place
   of 3.6 to 6.0 s on the five runs timed.
