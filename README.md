@@ -546,7 +546,9 @@ minutes. `signoff run signoff/jabsar.toml` spent 1546 s on its rows and
 63 s on its planted fault, and jabsar_split.toml 1618 s and 44 s. A second
 run on a fresh clone of 242f30b, which changes only the documents, read the
 same per-corner values in 28 min 10 s and 217.0 CPU minutes (user 212.1
-and system 5.0 minutes).
+and system 5.0 minutes), and one of 58ff7b9, whose DAC weight decks share
+one include, read them again in 25 min 13 s and 195.4 CPU minutes (user
+190.7 and system 4.7 minutes).
 
 The single-shot mode had brought the same run of aea21db to 30 min 45 s and
 239.6 CPU minutes: its 48 single-shot runs, two conversions and 28 idle
