@@ -86,29 +86,31 @@ $(LIBRARY): $(RTL_COSIM) $(RTL)
 	mv "$$library" $@
 
 # ------------------------------------------------------------------------
-# Comparator core and split array layouts
+# Layouts: comparator core and the split variant's cells
 # ------------------------------------------------------------------------
 
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT      := $(BUILD)/layout/jabsar_comparator.gds
 SPLIT_ARRAY := $(BUILD)/layout/jabsar_split_array.gds
+SPLIT_CELLS := $(SPLIT_ARRAY) $(BUILD)/layout/jabsar_split_dac.gds \
+               $(BUILD)/layout/jabsar_split_sampler.gds $(BUILD)/layout/jabsar_split_timing.gds
 
-layout: $(LAYOUT) $(SPLIT_ARRAY)
+layout: $(LAYOUT) $(SPLIT_CELLS)
 
-# Both layouts share build/layout, so each rule removes only its own files.
-$(LAYOUT): layout/jabsar_comparator.tcl
+# Every layout shares build/layout, so each rule removes only its own files.
+$(LAYOUT): layout/jabsar_comparator.tcl layout/draw.tcl
 	rm -f $@ $(BUILD)/layout/magic.log
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath layout/jabsar_comparator.tcl) > magic.log 2>&1 < /dev/null
 	@test -s $@ || { cat $(BUILD)/layout/magic.log; exit 1; }
 
-$(SPLIT_ARRAY): layout/jabsar_split_array.tcl
-	rm -f $@ $(BUILD)/layout/jabsar_split_array.log
+$(BUILD)/layout/jabsar_split_%.gds: layout/jabsar_split_%.tcl layout/draw.tcl
+	rm -f $@ $(BUILD)/layout/jabsar_split_$*.log
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(abspath layout/jabsar_split_array.tcl) > jabsar_split_array.log 2>&1 < /dev/null
-	@test -s $@ || { cat $(BUILD)/layout/jabsar_split_array.log; exit 1; }
+	    $(abspath $<) > jabsar_split_$*.log 2>&1 < /dev/null
+	@test -s $@ || { cat $(BUILD)/layout/jabsar_split_$*.log; exit 1; }
 
 # The plots are committed, so they are remade by hand after a layout change.
 layout-plot: $(LAYOUT) $(SPLIT_ARRAY)

@@ -6,15 +6,16 @@ jabsar split-DAC converter, a conversion straight after one of the opposite full
 .include cells/jabsar_comparator.spice
 
 .include benches/converter.inc
+.include benches/pins_split.inc
 .include benches/free_running.inc
 .include benches/back_to_back.inc
 
 * ------------------------------------------------------------------------
 * Converter
 * ------------------------------------------------------------------------
-xadc vdd 0 vref vcm vinp vinn ibias sample strobe bias_en
-+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp jabsar_split_adc
+xadc vdd 0 vref vcm vinp vinn ibias sample_pin strobe_pin bias_en_pin
++ dp9_pin dp8_pin dp7_pin dp6_pin dp5_pin dp4_pin dp3_pin dp2_pin dp1_pin dp0_pin
++ comp jabsar_split_adc
 
 * The top plates, va, the PA2 inputs (Cos1) and the latch inputs (Cos2)
 * are written to trace a residue of the first conversion into the second.

@@ -6,14 +6,15 @@ jabsar split-DAC converter, one conversion from reset of a held input
 .include cells/jabsar_comparator.spice
 
 .include benches/converter.inc
+.include benches/pins_split.inc
 .include benches/free_running.inc
 
 * ------------------------------------------------------------------------
 * Converter
 * ------------------------------------------------------------------------
-xadc vdd 0 vref vcm vinp vinn ibias sample strobe bias_en
-+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp jabsar_split_adc
+xadc vdd 0 vref vcm vinp vinn ibias sample_pin strobe_pin bias_en_pin
++ dp9_pin dp8_pin dp7_pin dp6_pin dp5_pin dp4_pin dp3_pin dp2_pin dp1_pin dp0_pin
++ comp jabsar_split_adc
 
 .control
 set num_threads=1

@@ -3,6 +3,10 @@ sampler R_on times C over the input range, split DAC
 * sampler_split.sp  main-array sampler R_on(vin) times bit capacitance
 * ------------------------------------------------------------------------
 
+.include cells/jabsar_split_sampler.spice
+.include cells/jabsar_split_array.spice
+.include cells/jabsar_split_dac.spice
+
 * ------------------------------------------------------------------------
 * Supplies and reference pins
 * ------------------------------------------------------------------------
@@ -41,13 +45,11 @@ vrst  rst   0     {vdd}
 vrstb rstb  0     0
 ven   en    0     0
 vbit  bit   0     0
-vone  one   0     {vdd}
 xarray vdd 0 vref rst rstb
 + top_p va_p cb9 cb8 cb7 cb6 cb5 sub4 sub3 sub2 sub1 sub0 cbt
 + top_n va_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt jabsar_split_array
-xd vdd 0 vref vcm top_p rst rstb en bit bit bit bit bit bit bit bit bit bit bit
-+ cb9 cb8 cb7 cb6 cb5 sub4 sub3 sub2 sub1 sub0 cbt jabsar_split_dac
-xdn vdd 0 vref vcm top_n rst rstb one one one one one one one one one one one one
+xd vdd 0 vref vcm top_p top_n rst rstb en bit bit bit bit bit bit bit bit bit bit
++ cb9 cb8 cb7 cb6 cb5 sub4 sub3 sub2 sub1 sub0 cbt
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt jabsar_split_dac
 vc9   cb9   0     dc {vin_cm} ac 1
 vc8   cb8   0     dc {vin_cm} ac 1

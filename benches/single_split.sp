@@ -6,6 +6,7 @@ jabsar split-DAC converter, single-shot conversions after a long idle
 .include cells/jabsar_comparator.spice
 
 .include benches/converter.inc
+.include benches/pins_split.inc
 .include benches/single_shot.inc
 
 * ------------------------------------------------------------------------
@@ -15,9 +16,9 @@ jabsar split-DAC converter, single-shot conversions after a long idle
 * recharge of the pins' decoupling after a conversion (1 us time constants).
 Vrefpin  vref     vref_pin 0
 Vcmpin   vcm      vcm_pin  0
-xadc vdd 0 vref_pin vcm_pin vinp vinn ibias sample strobe bias_en
-+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp jabsar_split_adc
+xadc vdd 0 vref_pin vcm_pin vinp vinn ibias sample_pin strobe_pin bias_en_pin
++ dp9_pin dp8_pin dp7_pin dp6_pin dp5_pin dp4_pin dp3_pin dp2_pin dp1_pin dp0_pin
++ comp jabsar_split_adc
 
 * The longest step is 40 ns, against 10 ns in the free-running decks,
 * because idle cycles would otherwise take a third of the run. Against 10 ns

@@ -1,20 +1,20 @@
 * ------------------------------------------------------------------------
 * jabsar_split_adc.spice  split-DAC converter top level, wiring only
 * ------------------------------------------------------------------------
-* The controller sits beside this block as logic. The n side takes the
-* controller's inverted bits (dn) and a terminating unit released to vref,
-* so both top plates move in opposite directions around vcm. Only the main
-* arrays sample, and the sub-arrays hold their bit-0 levels meanwhile.
+* The controller sits beside this block as logic and drives one trial bus,
+* dp. The DAC cell inverts it for the n side, whose terminating unit is
+* released to vref, so both top plates move in opposite directions around
+* vcm. Only the main arrays sample, and the sub-arrays hold their bit-0
+* levels meanwhile.
 
 .subckt jabsar_split_adc vdd vss vref vcm vinp vinn ibias sample strobe bias_en
-+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 comp
 
 * ------------------------------------------------------------------------
 * Switch timing
 * ------------------------------------------------------------------------
 xtiming vdd vss sample bias_en strobe s1 s1b s2 s2b rst rstb trk trkb en strobe_buf ibias
-+ jabsar_timing
++ jabsar_split_timing
 
 * ------------------------------------------------------------------------
 * Capacitor arrays, both sides
@@ -25,19 +25,13 @@ xarray vdd vss vref rst rstb
 + jabsar_split_array
 
 * ------------------------------------------------------------------------
-* p side
+* Samplers and DAC switches
 * ------------------------------------------------------------------------
 xsampler_p vdd vss vinp trk trkb botp9 botp8 botp7 botp6 botp5 botpt jabsar_split_sampler
-xdac_p vdd vss vref vcm top_p rst rstb en
-+ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 vss
-+ botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpt jabsar_split_dac
-
-* ------------------------------------------------------------------------
-* n side
-* ------------------------------------------------------------------------
 xsampler_n vdd vss vinn trk trkb botn9 botn8 botn7 botn6 botn5 botnt jabsar_split_sampler
-xdac_n vdd vss vref vcm top_n rst rstb en
-+ dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd
+xdac vdd vss vref vcm top_p top_n rst rstb en
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpt
 + botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnt jabsar_split_dac
 
 * ------------------------------------------------------------------------

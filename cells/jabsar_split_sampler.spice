@@ -3,10 +3,6 @@
 * ------------------------------------------------------------------------
 .subckt jabsar_split_sampler vdd vss vin trk trkb bot9 bot8 bot7 bot6 bot5 bott
 
-cvin     vin    vss    20f     ; estimate: input route along the main array
-ctrk     trk    vss    10f     ; estimate: gate line along the main array
-ctrkb    trkb   vss    10f     ; estimate: gate line along the main array
-
 * transmission gates
 * Each gate scales with its capacitor, at the conductance per farad of the binary
 * array's bit 5, and the pfet is twice the nfet to fill the conductance dip near

@@ -283,7 +283,7 @@ def test_bad_arguments_fail_before_any_run(arguments, capsys):
 
 def test_split_decks_exist_and_inline_without_netlist_cells():
     cells = {"jabsar_comparator", "jabsar_split_array", "jabsar_split_dac",
-             "jabsar_split_sampler", "jabsar_timing"}
+             "jabsar_split_sampler", "jabsar_split_timing"}
     for key, path in VARIANTS["split"].items():
         if key != "sampled":
             assert os.path.isfile(os.path.join(ROOT, path)), path

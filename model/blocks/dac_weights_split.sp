@@ -15,7 +15,6 @@ vrst  rst   0 0
 vrstb rstb  0 {vdd}
 ven   en    0 0
 vbit  bit   0 0
-vone  one   0 {vdd}
 vs1   s1    0 {vdd}
 vs1b  s1b   0 0
 vs2   s2    0 {vdd}
@@ -32,14 +31,13 @@ xarray vdd 0 vref rst rstb
 + top_p va_p bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt
 + top_n va_n bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt jabsar_split_array
 
-* The main switches are open with en low. The sub switches have no enable
-* and one of each pair is always on, so the DAC cells' sub outputs are left
+* The main switches are open with en low. The sub-array slices have their
+* enable tied high and one of each pair is always on, so the sub outputs are left
 * on nets of their own and the sub plates follow their sources alone. Those
 * switches load only the bottom plates, which the sources hold, so leaving
 * them off the plates changes no share.
-xdacp vdd 0 vref vcm top_p rst rstb en bit bit bit bit bit bit bit bit bit bit bit
-+ bp9 bp8 bp7 bp6 bp5 subp4 subp3 subp2 subp1 subp0 bpt jabsar_split_dac
-xdacn vdd 0 vref vcm top_n rst rstb en one one one one one one one one one one one
+xdac vdd 0 vref vcm top_p top_n rst rstb en bit bit bit bit bit bit bit bit bit bit
++ bp9 bp8 bp7 bp6 bp5 subp4 subp3 subp2 subp1 subp0 bpt
 + bn9 bn8 bn7 bn6 bn5 subn4 subn3 subn2 subn1 subn0 bnt jabsar_split_dac
 
 * Every plate sits at its side's bit-0 level, so va sits where the reset
