@@ -113,11 +113,11 @@ $(BUILD)/layout/jabsar_split_%.gds: layout/jabsar_split_%.tcl layout/draw.tcl
 	@test -s $@ || { cat $(BUILD)/layout/jabsar_split_$*.log; exit 1; }
 
 # The plots are committed, so they are remade by hand after a layout change.
-layout-plot: $(LAYOUT) $(SPLIT_ARRAY)
-	klayout -zz -r layout/plot_layout.py -rd gds=$(LAYOUT) \
-	    -rd png=doc/jabsar_comparator_layout.png
-	klayout -zz -r layout/plot_layout.py -rd gds=$(SPLIT_ARRAY) \
-	    -rd png=doc/jabsar_split_array_layout.png
+layout-plot: $(LAYOUT) $(SPLIT_CELLS)
+	for gds in $^; do \
+	    klayout -zz -r layout/plot_layout.py -rd gds=$$gds \
+	        -rd png=doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------
 # Tests

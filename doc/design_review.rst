@@ -48,7 +48,7 @@ the fix carried into the design and the test or run that covers it.
      - serious
      - One conversion a run from the reset state, and a bounded bisection
        in the offset bench.
-     - CPU time per bench in the README
+     - CPU time per bench in the datasheet, section 15
    * - 4
      - A pfet_01v8 diode load needs 1.21 V of Vsg at ss_cold, so the stage
        output sits near 0.4 V at 1.62 V and the gain with r = 0.6 falls to
@@ -215,11 +215,12 @@ and what covers it.
        and the CPU time of each configuration recorded.
      - the converter's longest time step raised from 2 ns to 10 ns, which
        left the residues of a conversion unchanged to 1 µV; per-bench CPU
-       time and the whole CI time in the README. For the single-shot
-       mode's runs: the DAC shares read by reciprocity, the offset search's
-       earlier release and 0.125 mV step, and an event clock with a 40 ns
-       step in the converter decks (doc/failures.rst, section 3.5); the CI
-       run of 4dfbf48 took 27 min 57 s and 213.1 CPU minutes
+       time in the datasheet, section 15, and the whole CI time in the
+       README. For the single-shot mode's runs: the DAC shares read by
+       reciprocity, the offset search's earlier release and 0.125 mV step,
+       and an event clock with a 40 ns step in the converter decks
+       (doc/failures.rst, section 3.5); the CI run of 4dfbf48 took
+       27 min 57 s and 213.1 CPU minutes
    * - 20
      - With 2 µm units at cap low the top plate is 0.24 pF, the
        attenuation 0.81 and the top reset's injection mismatch 0.37 mV, so
@@ -295,5 +296,6 @@ case with its fix and what covers it.
        the drawn core in its own configuration, KLU for the converter and
        timing decks, and the configurations run side by side with the DAC
        fault alone in its configuration.
-     - CI time and per-bench CPU time in the README: 26 min 6 s and 202 CPU
+     - CI time in the README and per-bench CPU time in the datasheet,
+       section 15: 26 min 6 s and 202 CPU
        minutes on a fresh clone of 2ca2e18

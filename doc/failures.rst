@@ -331,3 +331,62 @@ point then put 0.30 µA into vdd, nearly all of it through five standard
 pfets of the comparator core's latch and buffer (0.05 to 0.1 µA each),
 which are drawn and were left as they are, against 6 nA in the timing and
 DAC cells together.
+
+6 Drawn split cells
+===================
+
+6.1 Release chain twice as slow when drawn
+------------------------------------------
+
+On the extracted jabsar_split_timing each delay cell of the release chain
+takes about 17 ns at ss_cold, against 9 ns on the schematic, and the
+release steps read 8.98, 15.44 and 6.42 ns at tt, ss_cold and ff_hot
+against 4.73, 7.71 and 3.38 ns (signoff/split_timing.toml). Each cell's
+slow node is charged by a 0.42/8 pfet, and its wiring, with its coupling to
+the cell's input and output tracks, is about as large as the inverter gate
+that it drives. Moving the cells' gate vias and keeping the slow node's
+track two tracks away from the chain's d nets took 8 % off.
+
+The chain was kept as in jabsar_timing. The rows only bound the steps from
+below, and the bottom-plate enable still rises at 523 ns at ss_cold, 86 ns
+after sample falls and some 300 ns before the first strobe. The timing
+bench's window for the release ends at 530 ns, so a slower chain there
+would read as unmeasured rather than pass. A shorter slow pfet (L = 4 µm
+in place of 8 µm) would shorten the drawn chain, and was not tried.
+
+6.2 Power-down latch at the operating point
+-------------------------------------------
+
+The first run of the timing bench on the extracted jabsar_split_timing
+read -1000 ns for release_step and closing_order at every corner. At the
+operating point both inputs of the hold latch are low (sample low, bias_en
+high), so the latch has two stable states. The schematic settled with hold
+cleared and the extracted cell with hold set, which held S1 closed from the
+start, so the closing edge that the bench times never came.
+
+Fix: the split timing bench starts from the cleared state (.ic on hold), as
+the first free-running sample leaves it, and hold and holdb are labelled in
+the drawn cell. The converter benches need no such start, because their
+first sample clears the latch whichever state it takes.
+
+6.3 Gate probes built from loop variables
+-----------------------------------------
+
+The DAC bench read no figure on the extracted DAC. It measured each
+slice's switch gates through names built in a loop
+(v(xdac.x{$side}{$k}.gp)), and signoff renames a probe of an inner net of
+a drawn cell only where the name is written out in full. The extracted
+netlist calls the net xp9_gp, so ngspice found no such vector.
+
+Fix: the bench names each of the 40 gates once, in a let line written out
+in full, and the loop reads those vectors.
+
+6.4 A schematic fault that no longer reaches the netlist
+--------------------------------------------------------
+
+The planted fault of reset_ron narrowed the top-plate reset nfet in the
+schematic of jabsar_split_dac. Once the cell is drawn, every bench of the
+variant simulates its extracted layout, so the schematic's width no longer
+reaches any run and the fault would pass. It is replaced by a slip in the
+drawing (the reset gates' control lines swapped where they drop from the
+trunks), which the extracted DAC carries.
