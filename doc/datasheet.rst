@@ -11,7 +11,9 @@ converts a differential input of ±1.2 V against a 1.2 V reference with
 bottom-plate sampling onto a binary array of 1024 MIM units on each side,
 and puts out offset binary. A conversion takes 12 cycles of a 2.4 MHz clock.
 A split-capacitor variant with the same pins, controller, timing and
-comparator core is described in section 5.
+comparator core is described in section 5. Its array, DAC switches,
+samplers and timing are drawn, as the comparator core is (section 6), and
+its top cell, which joins them, is not drawn yet.
 
 The comparator cancels its own offset. Two open-loop preamplifiers store
 their output offsets on MIM capacitors and drive a StrongARM latch. Each
@@ -102,12 +104,19 @@ its own mismatch. The cells of both variants are listed below.
      - release order S1, S2, top-plate reset, sampler, bottom-plate enable,
        and the strobe buffer
    * - jabsar_split_adc
-     - top level of the split variant, wiring only
+     - top level of the split variant, wiring only, with an estimated
+       top-plate route of 20 fF a side until the top cell is drawn
    * - jabsar_split_sampler
-     - one lvt transmission gate a main-array bottom plate
+     - drawn: one side's six lvt transmission gates, one a main-array
+       bottom plate
    * - jabsar_split_dac
-     - vref and vss switches with break-before-make drivers for the main and
-       sub-array bits, lvt top-plate reset to vcm
+     - drawn: both sides' bit slices (jabsar_split_slice, a vref pfet, a
+       vss nfet and the break-before-make driver with its enable), one for
+       every main and sub-array bit, the n side's ten inverters, and both
+       lvt top-plate resets to vcm
+   * - jabsar_split_timing
+     - drawn: the split variant's copy of jabsar_timing, with its drivers
+       sized for the split loads and no wire estimates
    * - jabsar_split_array
      - drawn arrays of both sides: main and sub-array units of
        2.5 µm × 2.5 µm, the bridges and the va resets
@@ -182,6 +191,14 @@ benches drive them through.
      - vdd logic
      - drives the block and the chip's bias generator, modelled as a pfet
        mirror from vdd switched by bias_en
+
+The split variant's block takes the controller's trial bits as one bus
+dp[9:0] and inverts them for the n side inside jabsar_split_dac. Its benches
+drive dp[9:0], sample, strobe and bias_en from the controller's bridges
+through the kit's sky130_fd_sc_hd__buf_2 on a supply of their own at the
+corner's vdd, and comp drives the input of another buf_2
+(benches/pins_split.inc), so the block's digital pins see a standard cell's
+edges and loads.
 
 4 Operation and timing
 ======================
@@ -465,6 +482,112 @@ from code 31 to 32 is exact at tt. The fixed wiring against the MIM's
 capacitance corners leaves that step at -0.13 LSB at ss_cold and +0.17 LSB
 at ff_hot.
 
+6.3 Split DAC switches
+----------------------
+
+The split variant's bottom-plate switches, their drivers, the n side's
+inverters and both top-plate resets are drawn by layout/jabsar_split_dac.tcl
+into one cell, build/layout/jabsar_split_dac.gds, which measures 4001.6 µm²
+(131.20 µm × 30.50 µm). One bit slice, the subcircuit jabsar_split_slice
+(a vref pfet, a vss nfet and the break-before-make driver with its enable,
+18 devices), is drawn once and placed eleven times a side, and the
+schematic uses the same slice for every bit: the sub-array bits take it
+with the enable tied high and the terminating unit with its trial bit tied
+to its sampling level. The configuration signoff/split_dac.toml (kind
+analog) holds the cell to zero DRC errors in both decks, to an LVS match
+(422 devices) and to two rows of its own on the extracted cell at every
+corner, from benches/split_dac.sp. The bench loads the cell with its
+neighbours from their schematics (the split array, both samplers open and
+the comparator core), drives dp[9:0] through the kit's buf_2, and steps the
+trial code both ways at four edges, one of which changes every bit while
+the top plates move by one LSB.
+
+.. figure:: jabsar_split_dac_layout.png
+
+   Split DAC switches, both sides, 131.20 µm × 30.50 µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Group
+     - Arrangement
+   * - Slices
+     - the p row on top and the n row upside down below it, so that both
+       rows' trial bits face the middle band and the bottom plates leave
+       on the outer edges (botp at the top, botn at the bottom); columns
+       in the order 0 1 2 3 4 t 5 6 7 8 9, the same bit in both rows
+   * - Slice
+     - from the trial-bit edge: vdd tap, logic pfets, five metal3 tracks,
+       logic nfets, vss tap, the vss switch, the vref switch in its own
+       n-well under the metal4 vref trunk; the logic in eight columns of
+       one nfet over one pfet with a shared gate
+   * - Middle band
+     - the ten inverters dn = not dp, one under each main and sub-array
+       bit's column, the en and enb trunks, the dp tracks and the reset
+       trunks rst and rstb on metal4 on either side of vcm
+   * - Top-plate resets
+     - mirrored at the left end, each an lvt nfet 16/0.15 and an lvt pfet
+       8/0.35 on vcm
+   * - Pins
+     - dp, en, vref and the supplies at the right end, beside the most
+       significant bits, which draw the most from vref
+
+The reset trunks run along the axis between the two top_p and top_n
+reset devices, so rst and rstb, which switch after release, couple to the
+two top plates alike: the extraction gives 0.012 fF between the two sides'
+sums.
+
+6.4 Split sampler
+-----------------
+
+One side's six input switches are drawn by layout/jabsar_split_sampler.tcl
+into build/layout/jabsar_split_sampler.gds, 86.3 µm² (12.95 µm × 6.67 µm),
+which the variant places once a side. The six transmission gates stand in
+one row, bit 9 on the left and the terminating unit on the right: the
+nfets on a substrate tap strip with their gates on trk below them, the
+pfets under an n-well tap strip with their gates on trkb above them, and vin
+on metal1 between the rows, so one pin feeds all six. Each output rises on
+metal2 in its column to the top edge, which faces the array's bus ends.
+The configuration signoff/split_sampler.toml holds it to both DRC decks,
+LVS and its own row sampler_tau_spread on the extracted cell, with the
+array and the DAC from their schematics, at every corner;
+jabsar_split.toml runs the same bench with every cell extracted.
+
+.. figure:: jabsar_split_sampler_layout.png
+
+   Split sampler, one side, 12.95 µm × 6.67 µm.
+
+6.5 Split timing
+----------------
+
+jabsar_split_timing is the variant's own copy of jabsar_timing, with the
+drivers of rst, trk and en sized for the split loads and no wire estimates;
+jabsar_timing keeps its estimates for the binary variant. It is drawn by
+layout/jabsar_split_timing.tcl into build/layout/jabsar_split_timing.gds,
+2120.5 µm² (82.16 µm × 25.81 µm), in two rows of gates that share the vdd
+rail. The lower row holds the drivers, with s1, s1b, s2, s2b and strobe_buf
+leaving on the left edge towards the comparator and rst, rstb, trk, trkb and
+en on the right edge towards the DACs and samplers. The upper row holds the
+input, the release chain, the power-down and the hold latch. Each gate is a
+column, an nfet and a pfet on one axis; every net other than a rail rises
+on metal2 to its own metal3 track in the row's channel, and the release
+chain's slow nodes have the first track to themselves. The configuration
+signoff/split_timing.toml holds it to both DRC decks, LVS and two rows of
+its own, release_step and closing_order, on the extracted cell driving the
+variant's DAC, samplers, array and comparator core from their schematics;
+jabsar_split.toml runs the same bench with every cell extracted.
+
+.. figure:: jabsar_split_timing_layout.png
+
+   Split timing, 82.16 µm × 25.81 µm.
+
+Drawn, each delay cell of the release chain is about twice as slow as its
+schematic (*jabsar design failures*, section 6.1), because the slow node's
+wiring and its coupling to the cell's input and output about equal the
+next gate's load. The release still holds every order and step of the
+plan, and the shortest step is larger than on the schematic.
+
 7 Real-number model
 ===================
 
@@ -574,7 +697,9 @@ The figures below come from one ``bash .ci/run`` in a fresh clone of commit
 4dfbf48 of the project on 2026-12-24 with an empty HOME, unless a row names
 another run. It runs ``signoff run`` on signoff/comparator.toml, jabsar.toml,
 jabsar_split.toml and split_array.toml side by side, and all four ended
-SIGNOFF PASS. The figures are read from the runs' per-corner values
+SIGNOFF PASS. The CI run of 9776d4b on 2026-12-25, which section 10 quotes
+for the split variant, read the binary variant's rows the same to the
+digits given here. The figures are read from the runs' per-corner values
 (spec/values.csv) and, for the model's own parameters, from the model bench's
 log. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors
 and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low). Each parameter
@@ -910,7 +1035,9 @@ Each single-shot run (benches/single.sp and single_split.sp) idles the
 block from reset for 20.4 µs with its bias off, converts the held input vd
 on a start, and converts -vd straight after, with start held high. The
 chip's bias generator is a gated pfet mirror in the bench. Both variants
-are listed below as binary / split.
+are listed below as binary / split, the binary figures from the CI run of
+4dfbf48 and the split figures, on the variant's extracted cells, from that
+of 9776d4b.
 
 .. list-table::
    :header-rows: 1
@@ -938,14 +1065,14 @@ are listed below as binary / split.
      - transistors (single)
    * - Bias node at the end of the wake cycle, against its settled value
        (wake_bias)
-     - 6×10⁻⁶ / 6×10⁻⁶ %
-     - -4×10⁻⁶ / -5×10⁻⁶ %
-     - -6×10⁻⁵ / -6×10⁻⁵ %
+     - 6×10⁻⁶ / 1×10⁻⁵ %
+     - -4×10⁻⁶ / -1×10⁻⁶ %
+     - -6×10⁻⁵ / -2×10⁻⁵ %
      - ±1 %
      - transistors (single)
    * - Idle power of the block, eight inputs at ff_hot, vd = 0.165234 at
        tt (analog_idle_power at ff_hot)
-     - 0.0222 / 0.0218 µW
+     - 0.0222 / 0.0220 µW
      -
      - 0.427 to 0.615 / 0.425 to 0.614 µW
      - ≤ 1 µW at ff_hot
@@ -957,7 +1084,7 @@ are listed below as binary / split.
      -
      - routed controller (flow, VCD of its final netlist)
    * - Idle power, block and controller (idle_power)
-     - 0.184 / 0.183 µW
+     - 0.184 / 0.184 µW
      -
      -
      - ≤ 1 µW
@@ -968,7 +1095,7 @@ after 20.4 µs of idle and again, at -vd, straight after, at every corner.
 The block's idle power is the pins' power over the last 2.5 µs of the run,
 at least 2 µs after valid, with vdd, vref, vcm and the current into ibias
 read between the decoupled pins and the block. At tt the flow bench runs
-the single-shot deck at vd = 0.165234 (0.0222 / 0.0218 µW) and adds the
+the single-shot deck at vd = 0.165234 (0.0222 / 0.0220 µW) and adds the
 controller's idle power, of which 1.2 nW is leakage, 62.2 nW the clock gate
 and 98.3 nW the clock net up to it. At ff_hot most of the block's
 idle power is the leakage of five standard pfets in the drawn comparator
@@ -978,7 +1105,8 @@ core's latch and buffer (*jabsar design failures*, section 5.1).
 --------------------
 
 The model's parameters from the block runs of section 7 are listed below
-for both variants as binary / split.
+for both variants as binary / split, the binary figures from the CI run of
+4dfbf48 and the split figures from that of 9776d4b.
 
 .. list-table::
    :header-rows: 1
@@ -1001,26 +1129,35 @@ for both variants as binary / split.
      - extracted core (model)
    * - Top-plate capacitance outside the array (binary) or outside the bit
        weights (split), each side
-     - 368 / 93 fF
-     - 375 / 94 fF
-     - 373 / 98 fF
-     - schematic DAC, extracted core, split with extracted array (model)
+     - 368 / 98 fF
+     - 375 / 117 fF
+     - 373 / 104 fF
+     - binary: schematic DAC, extracted core; split: every cell extracted
+       (model)
    * - Largest sampler τ, any bit
-     - 0.47 / 0.41 ns
-     - 1.29 / 1.08 ns
-     - 0.30 / 0.27 ns
-     - schematic sampler (model)
+     - 0.47 / 0.43 ns
+     - 1.29 / 1.10 ns
+     - 0.30 / 0.28 ns
+     - binary: schematic sampler; split: extracted sampler and array
+       (model)
 
 10 Split-variant characteristics
 ================================
 
-The figures of the split variant (section 5) come from the same CI run,
-``signoff run signoff/jabsar_split.toml`` and ``signoff run
-signoff/split_array.toml``, both SIGNOFF PASS. The array and the comparator
-core are simulated from their extracted layouts, and the DAC cells, samplers
-and timing from their schematics with estimated wire loads. Its single-shot
-figures and model parameters are given with the binary variant's in
-sections 9.5 and 9.6, and its controller figures are those of section 9.4.
+The figures of the split variant (section 5) come from the CI run of
+commit 9776d4b, one ``bash .ci/run`` in a fresh clone on 2026-12-25 with an
+empty HOME, in which all seven configurations ended SIGNOFF PASS: ``signoff
+run`` of signoff/jabsar_split.toml and of the drawn cells' own
+configurations, split_array.toml, split_dac.toml, split_sampler.toml and
+split_timing.toml. Every cell of the variant is simulated from its
+extracted layout: the array, the DAC switches, the samplers, the timing and
+the comparator core. Only the top cell jabsar_split_adc, which joins them,
+is still a schematic, with an estimated top-plate route of 20 fF a side, and
+the kit's buf_2 cells that drive and load its digital pins come from the
+kit's netlist. Its single-shot figures and model parameters are given with
+the binary variant's in sections 9.5 and 9.6, and its controller figures
+are those of section 9.4. *Transistors* in the tables below is the whole
+converter on these extracted cells.
 
 10.1 Converter
 --------------
@@ -1097,16 +1234,16 @@ The converter figures of the split variant are listed below.
      - ±1 LSB
      - model and transistors (agreement)
    * - Power from vdd, vref, vcm and ibias (power)
-     - 34.8 to 35.5 µW
+     - 35.0 to 35.5 µW
      -
      -
      - ≤ 250 µW
      - transistors (converter)
    * - Lowest and highest va from release to the end of a conversion
        (va_low, va_high)
-     - -0.059 V, 1.250 V
-     - -0.055 V, 1.248 V
-     - -0.061 V, 1.254 V
+     - -0.054 V, 1.247 V
+     - -0.049 V, 1.249 V
+     - -0.056 V, 1.251 V
      - ≥ -0.15 V, ≤ 1.35 V
      - transistors (converter)
    * - Off current of the va resets, va at code 31 and 0.15 V beyond vss
@@ -1122,7 +1259,7 @@ the transistors and in the model alike, and the six codes either side of
 the first, middle and last sub-array carries convert to their ideal codes
 in all five samples at tt and ss_cold. va stays within 0.07 V of the
 0 V to 1.2 V range from release to the end of every conversion. With the
-controller's 9.13 µW from the flow the split variant draws 44.7 µW at most.
+controller's 9.13 µW from the flow the split variant draws 44.6 µW at most.
 
 The DNL, INL, missing codes and SFDR come from ``make linearity`` of
 2026-12-23 (*Model linearity*, split variant). The DNL's largest step sits
@@ -1204,9 +1341,9 @@ read the figures below.
      - ≤ 300 µV
      - extracted core (model)
    * - Peak of the latch inputs over a conversion (latch_input_peak)
-     - 1.504 V
+     - 1.506 V
      - 1.539 V
-     - 1.473 V
+     - 1.475 V
      - ≤ 1.98 V
      - transistors (converter)
 
@@ -1220,7 +1357,9 @@ and is the offset that a converted code sees.
 -----------------------------------
 
 The sampler, DAC, array and timing figures of the split variant are listed
-below.
+below. The rows of jabsar_split.toml run with every cell extracted; the rows
+of a drawn cell's own configuration run with that cell extracted and its
+neighbours from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -1234,29 +1373,61 @@ below.
      - Source (bench)
    * - Spread of R_on·C over 0 V to 1.2 V, worst main bit
        (sampler_tau_spread)
-     - 0.15 ns
-     - 0.83 ns
+     - 0.16 ns
+     - 0.84 ns
      - 0.09 ns
      - ≤ 1.5 ns
-     - schematic and extracted array (sampler)
+     - extracted cells (sampler)
+   * - The same, split_sampler.toml
+     - 0.14 ns
+     - 0.75 ns
+     - 0.08 ns
+     - ≤ 1.5 ns
+     - extracted sampler (sampler)
    * - Top-plate reset R_on at vcm (reset_ron)
-     - 118.7 Ω
-     - 623.5 Ω
-     - 83.9 Ω
+     - 122.7 Ω
+     - 791.4 Ω
+     - 79.7 Ω
      - ≤ 1.2 kΩ
-     - schematic (reset)
+     - extracted DAC (reset)
    * - Shortest release step (release_step)
-     - 4.98 ns
-     - 7.92 ns
-     - 3.73 ns
+     - 9.16 ns
+     - 15.76 ns
+     - 6.59 ns
      - ≥ 2 ns
-     - schematic and extracted array (timing)
+     - extracted cells (timing)
+   * - The same, split_timing.toml
+     - 8.98 ns
+     - 15.44 ns
+     - 6.42 ns
+     - ≥ 2 ns
+     - extracted timing (timing)
    * - Sampler to bottom-plate switch gap (closing_order)
-     - 3.87 ns
-     - 5.06 ns
-     - 3.32 ns
+     - 5.05 ns
+     - 6.70 ns
+     - 4.24 ns
      - ≥ 2 ns
-     - schematic and extracted array (timing)
+     - extracted cells (timing)
+   * - The same, split_timing.toml
+     - 5.23 ns
+     - 6.91 ns
+     - 4.38 ns
+     - ≥ 2 ns
+     - extracted timing (timing)
+   * - Slowest bottom plate's settling to 0.1 LSB of its bit's weight
+       after a trial edge (dac_settling, split_dac.toml)
+     - 20.1 ns
+     - 28.1 ns
+     - 14.5 ns
+     - ≤ 50 ns
+     - extracted DAC (split_dac)
+   * - Shortest gap between one switch opening and the other closing
+       (dac_break_before_make, split_dac.toml)
+     - 0.113 ns
+     - 0.210 ns
+     - 0.075 ns
+     - ≥ 0 ns
+     - extracted DAC (split_dac)
    * - Worst main-array bit weight error, top held (main_weight_error,
        split_array.toml)
      - 0.028 LSB
@@ -1272,9 +1443,19 @@ below.
      - ≤ 0.25 LSB
      - extracted array alone (split_array)
 
-The array bench now holds each va at its bit-0 level through 1 GΩ, as the
-model's DAC block run does, which moved sub_weight_error at ff_hot from
-0.172 to 0.170 LSB.
+The top-plate reset reads 791 Ω at ss_cold on the extracted DAC against
+624 Ω on its schematic. The extracted cell lists the reset devices as
+drawn, the nfet in four fingers and the pfet in two fingers of 4 µm, where
+the schematic lists single devices of 16 µm and 8 µm, and the kit's models
+are binned on finger width; the schematic was not rerun with the fingers
+listed. The sampler's spread grows from 0.75 to 0.84 ns at ss_cold when the
+array and the DAC are extracted too, whose bottom-plate wiring adds to the
+capacitance that each switch drives. The plan's section 4 leaves 208 ns,
+less the driver delays, for the DAC and the preamplifiers together after
+each trial edge; the drawn DAC takes 28.1 ns of it at ss_cold. The
+break-before-make gap is the time for which both switches of a plate are
+off, each with its gate within 0.3 V of its source, taken over every slice
+that changes at each of the four edges; it is short but never negative.
 
 11 Curves
 =========
@@ -1314,7 +1495,7 @@ at tt on the extracted core.
 12 Planted faults
 =================
 
-All seven planted faults were caught in the CI run of 4dfbf48. Each is
+All eight planted faults were caught in the CI run of 9776d4b. Each is
 listed below with the row that failed.
 
 .. list-table::
@@ -1347,10 +1528,18 @@ listed below with the row that failed.
      - bias_en loaded from the conversion term, so it rises at cycle 0 and
        the wake cycle runs without bias
      - logic_bench 160 failures
-   * - tests/faults/split_reset_narrow.patch
+   * - tests/faults/split_reset_gates_swapped.patch
      - jabsar_split.toml
-     - the split DAC's top-plate reset nfet drawn at a tenth of its width
-     - reset_ron 5465 Ω at ss_cold
+     - the drawn split DAC's top-plate reset gates take their control
+       lines swapped where they drop from the trunks (nfet on rstb, pfet
+       on rst), in the layout only
+     - reset_ron 1.67×10¹¹ Ω at every corner (both devices off)
+   * - tests/faults/sampler_pfet9_one_finger.patch
+     - split_sampler.toml
+     - bit 9's sampler pfet drawn and listed with one 2 µm finger in place
+       of four
+     - sampler_tau_spread 2.10 ns at ss_cold (0.28 ns and below at tt and
+       ff_hot)
    * - tests/faults/bridge_plain_unit.patch
      - split_array.toml
      - the bridge drawn and listed as a plain unit, leaving out va's
@@ -1365,6 +1554,14 @@ jabsar_split.toml, because both variants share the core and the
 controller, and the faults of one configuration share its cores, so the DAC
 fault, which runs the model bench at every corner, stands alone in
 jabsar.toml and runs its corners side by side.
+
+The two faults of the drawn split leaves are slips in their Magic scripts.
+The reset gates' swap is drawn in the layout only, so the DAC's LVS would
+also report it; a fault run applies the patch and runs the spec rows, and
+reset_ron reads it on the extracted DAC. The sampler's lost fingers are
+drawn and listed alike, so LVS passes, and only the cell's own row
+sampler_tau_spread sees it, at ss_cold, where the nfet is weakest in the
+upper part of the range.
 
 13 Crossings
 ============
@@ -1452,6 +1649,73 @@ ngspice's devices are silent in transient.
 
 15 Simulation time
 ==================
+
+The split variant's drawn leaves were paid for on one 8-core machine on
+2026-12-25, where a fresh clone of 58ff7b9 took 22 min 14 s and 170.5 CPU
+minutes and one of 9776d4b, with the leaves drawn, 28 min 4 s and 176.1 CPU
+minutes (README, section 4), one after the other. ``signoff run
+signoff/jabsar_split.toml`` spent 1289 s on its rows and 30 s on its
+planted faults at 58ff7b9, and 1550 s and 113 s at 9776d4b; jabsar.toml
+spent 1271 s and 40 s, and 1054 s and 35 s, on the same cells. The table
+below sums, for each bench of the split variant and of the drawn cells'
+own configurations, the wall time of its runs read from the run folders of
+the two CI runs. The runs share eight cores with up to a dozen others, so
+one bench's minutes vary by up to a third between runs of the same netlist
+(the binary converter read 44.8 and 32.1 minutes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16
+
+   * - Bench (configuration)
+     - Runs
+     - Minutes of runs at 58ff7b9
+     - Minutes of runs at 9776d4b
+   * - converter (jabsar_split)
+     - 84
+     - 28.2
+     - 32.9
+   * - agreement (jabsar_split)
+     - 24
+     - 10.6
+     - 16.1
+   * - single (jabsar_split)
+     - 24
+     - 16.4
+     - 16.3
+   * - offset, offset_shift (jabsar_split)
+     - 150
+     - 16.7
+     - 18.2
+   * - back_to_back (jabsar_split)
+     - 6
+     - 2.3
+     - 4.5
+   * - timing, reset (jabsar_split)
+     - 6
+     - 1.8
+     - 4.9
+   * - resolve, model, flow and the rest (jabsar_split)
+     - 15
+     - 9.0
+     - 9.2
+   * - split_dac (split_dac)
+     - 3
+     -
+     - 7.2
+   * - timing (split_timing)
+     - 3
+     -
+     - 6.0
+   * - sampler (split_sampler)
+     - 3
+     -
+     - 0.7
+
+The extracted DAC, samplers and timing add about 2 350 parasitic
+capacitors to each converter run of the split variant. No run was made
+cheaper to pay for them: the whole CI took 1.03 times the CPU time of
+58ff7b9, against a budget of 1.15.
 
 In the CI run of 4dfbf48, ``signoff run signoff/jabsar.toml`` spent 1546 s
 on its rows and 63 s on its planted fault, and jabsar_split.toml 1618 s and

@@ -299,3 +299,87 @@ case with its fix and what covers it.
      - CI time in the README and per-bench CPU time in the datasheet,
        section 15: 26 min 6 s and 202 CPU
        minutes on a fresh clone of 2ca2e18
+
+4 Whole-block plan
+==================
+
+The plan for the split variant's whole drawn block was reviewed before its
+cells were drawn, by working cases by hand; nothing was simulated in the
+review. The leaf cells (DAC switches, samplers, timing) are now drawn, and
+the top cell that joins them with the array and the core is not. Rows that
+need the top cell name it as their next step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - jabsar_timing holds ten wire estimates and serves both variants.
+       Drawn, it must lose them, and LVS of the timing cell fails on ideal
+       capacitors, or the binary variant silently loses its wire loads.
+     - serious
+     - jabsar_split_timing, the split variant's own copy, drawn without
+       estimates with its rst, trk and en drivers sized for the split
+       loads; jabsar_timing keeps its estimates. The drawn DAC and
+       sampler cells lost theirs too.
+     - LVS of each drawn cell in its own configuration (split_dac 422
+       devices, split_sampler 12, split_timing 104), and jabsar.toml's
+       values unchanged, in the CI run of 9776d4b
+   * - 27
+     - Every row of the variant on the whole extracted block would cost
+       about 220 CPU minutes more, because the offset rows run 150
+       mismatch samples.
+     - serious
+     - Converting rows on the block, comparator rows on the core fixture
+       with the block's extracted top load, and a short AC row of the top
+       cell.
+     - next step, the top cell: today the converting rows run on the
+       extracted leaves joined by the schematic's wiring; CI CPU time in
+       the README
+   * - 28
+     - The block had no power-down input, so in single-shot idle the top
+       plates and va would float and PA1 would lift PA2's inputs through
+       Cos1.
+     - serious
+     - bias_en is a port of jabsar_split_adc: it pulls the bias node to
+       vss through the drawn timing cell and holds S1, S2 and the top
+       resets closed and the sampler open.
+     - single_first, single_second, wake_bias, analog_idle_power and
+       idle_power on the extracted leaves at every corner in the CI run of
+       9776d4b; on the whole block, the next step
+   * - 29
+     - One slice placed eleven times does not match a schematic whose
+       sub-array drivers have no enable and other widths.
+     - minor
+     - The schematic uses the main slice for every bit, the sub-array bits
+       with the enable tied high, and the n side's ten inverters stand in
+       a row of their own inside the DAC, which takes the one trial bus
+       dp[9:0].
+     - LVS of split_dac (422 devices); va_low, va_high and
+       conversion_boundary on the drawn DAC in the CI run of 9776d4b
+   * - 30
+     - The core's inp (top_n) lies left and the array's top_n exit right,
+       so the two top routes would cross and could not be shielded.
+     - minor
+     - The core is placed mirrored in the top cell.
+     - next step, the top cell: its LVS and its AC row of the top-plate
+       capacitances
+   * - 31
+     - Metal4 straps across the block short to the array's vss ring and
+       the core's straps; a line that steps once after release with
+       0.05 fF of one-sided coupling leaves 0.23 mV of unstored offset;
+       the vref peak is about 1.3 mA.
+     - minor
+     - Straps on metal5 and metal4 in the margins only; lines that switch
+       after release couple to both sides alike within 0.02 fF; the vref
+       trunk sized for the MSB trial.
+     - In the drawn DAC, rst and rstb run along the axis between the two
+       top resets and their extracted coupling to top_p and top_n differs
+       by 0.012 fF; dac_settling on the drawn DAC with every plate on its
+       vref trunk (split_dac.toml); DRC of each leaf. The straps and the
+       block's vref trunk: next step, the top cell

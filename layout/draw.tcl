@@ -84,3 +84,31 @@ proc tap_strip {x1 x2 y well {metal 0.115}} {
     rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
     rect m1 [expr {$x1 - 0.115}] [expr {$y - $metal}] [expr {$x2 + 0.115}] [expr {$y + $metal}]
 }
+
+# ------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------
+# Generates a device of the kit, with the given parameters over its
+# defaults, into a cell of its own, and returns the cell's name followed by
+# the bounding box, in internal units, of each layer asked for. parent is
+# the cell being drawn, which is loaded again at the end.
+proc generate {type params parent {layers {}}} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$type generated {*}[dict merge \
+        [sky130::${type}_defaults] $params]
+    set cell [instance list celldef generated]
+    select cell generated
+    delete
+    set boxes {}
+    if {[llength $layers] > 0} {
+        load $cell
+        foreach layer $layers {
+            box values -100000 -100000 100000 100000
+            select area $layer
+            lappend boxes [select bbox]
+            select clear
+        }
+        load $parent
+    }
+    return [list $cell {*}$boxes]
+}

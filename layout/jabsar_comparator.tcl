@@ -22,19 +22,11 @@ proc mos {type x y w l nf topc botc {orient 0}} {
     global devices
     set key [list $type $w $l $nf $topc $botc]
     if {![info exists devices($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type generated {*}[dict merge \
-            [sky130::${type}_defaults] \
-            [list w $w l $l nf $nf topc $topc botc $botc guard 0]]
-        set cell [instance list celldef generated]
-        select cell generated
-        delete
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
-        set diffusion [select bbox]
-        select clear
-        load jabsar_comparator
+        lassign [generate $type \
+            [list w $w l $l nf $nf topc $topc botc $botc guard 0] \
+            jabsar_comparator \
+            [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]] \
+            cell diffusion
         set devices($key) [list $cell \
             [expr {([lindex $diffusion 1] + [lindex $diffusion 3]) / 2}]]
     }
@@ -48,13 +40,8 @@ proc mos {type x y w l nf topc botc {orient 0}} {
 proc mim {x y orient} {
     global devices
     if {![info exists devices(mim)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated \
-            {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-            {w 7 l 7}]
-        set devices(mim) [instance list celldef generated]
-        select cell generated
-        delete
+        set devices(mim) [generate sky130_fd_pr__cap_mim_m3_1 {w 7 l 7} \
+            jabsar_comparator]
     }
     box 0 0 0 0
     getcell $devices(mim) $orient child 0 0 parent [um $x] [um $y]

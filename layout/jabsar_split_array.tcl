@@ -15,20 +15,15 @@ set bridge_l 2.72
 # ------------------------------------------------------------------------
 # Each side is drawn in its own x, which runs from the outer edge towards
 # the block axis at x = axis. The p side lies left of the axis and the n
-# side is its mirror image.
+# side is its mirror image. The shared helpers take the block's x; those
+# below take the side's x, and replace the shared ones of the same name.
+
+source [file join [file dirname [info script]] draw.tcl]
 
 set axis 44.3
 set side -1
 
-proc um {value} { return [format %.3fum $value] }
-
 proc at {x} { return [expr {$::side * ($::axis - $x)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 proc wire {layer x1 y1 x2 y2} { rect $layer [at $x1] $y1 [at $x2] $y2 }
 
@@ -53,8 +48,6 @@ proc via1 {x y} {
     paint m1
     paint m2
 }
-proc via2 {x y} { centred $x $y 0.28 0.28; sky130::via2_draw }
-proc via3 {x y} { centred $x $y 0.32 0.32; sky130::via3_draw }
 
 # metal2 up to metal4
 proc lift {x y} {
@@ -64,11 +57,6 @@ proc lift {x y} {
     paint m3
 }
 
-proc mark {name layer x y {port 0}} {
-    centred $x $y 0.1 0.1
-    label $name c $layer
-    if {$port > 0} { port make $port }
-}
 
 # ------------------------------------------------------------------------
 # Capacitors
@@ -82,18 +70,8 @@ proc mim_cell {w l} {
     global cells
     set key [list $w $l]
     if {![info exists cells($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated {*}[dict merge \
-            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-        set cell [instance list celldef generated]
-        select cell generated
-        delete
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area mimcap
-        set plate [select bbox]
-        select clear
-        load jabsar_split_array
+        lassign [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] \
+            jabsar_split_array mimcap] cell plate
         set shift [expr {-([lindex $plate 0] + [lindex $plate 2]) / 2}]
         set cells($key) [list $cell $shift]
     }
@@ -188,22 +166,10 @@ proc mos {type x y w l} {
     global devices
     set key [list $type $w $l]
     if {![info exists devices($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type generated {*}[dict merge \
-            [sky130::${type}_defaults] \
-            [list w $w l $l nf 1 topc 1 botc 0 guard 0]]
-        set cell [instance list celldef generated]
-        select cell generated
-        delete
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
-        set diffusion [select bbox]
-        select clear
-        select area polycont
-        set contact [select bbox]
-        select clear
-        load jabsar_split_array
+        lassign [generate $type [list w $w l $l nf 1 topc 1 botc 0 guard 0] \
+            jabsar_split_array \
+            [list [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}] \
+            polycont]] cell diffusion contact
         set centre [expr {([lindex $diffusion 1] + [lindex $diffusion 3]) / 2}]
         set gate [expr {([lindex $contact 1] + [lindex $contact 3]) / 2 - $centre}]
         set devices($key) [list $cell $centre [expr {$gate / 200.0}]]
@@ -215,21 +181,8 @@ proc mos {type x y w l} {
     return $gate
 }
 
-# tap ring by its centreline, metal1 all round on the kit's ring
-proc ring {x1 y1 x2 y2 well} {
-    lassign [list [expr {min([at $x1], [at $x2])}] [expr {max([at $x1], [at $x2])}]] x1 x2
-    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    if {$well eq "n"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-    }
-}
+# tap ring by its centreline in the side's x
+proc side_ring {x1 y1 x2 y2 well} { ring [at $x1] $y1 [at $x2] $y2 $well }
 
 # ------------------------------------------------------------------------
 # Array of one side
@@ -403,7 +356,7 @@ proc reset_p {} {
     via1 $x [expr {$y + $gate}]
     hwire m2 $x -11.8 [expr {$y + $gate}] 0.3
 
-    ring [expr {$x - 1.2}] [expr {$y - 1.0}] [expr {$x + 1.2}] [expr {$y + 1.2}] p
+    side_ring [expr {$x - 1.2}] [expr {$y - 1.0}] [expr {$x + 1.2}] [expr {$y + 1.2}] p
 
     # ring to the vss sheet of the ring dummy next to it
     set xv [expr {$x + 0.8}]
@@ -433,7 +386,7 @@ proc reset_n {} {
     # gate and well tap out to their pins
     via1 $x [expr {$y + $gate}]
     hwire m2 $x -11.8 [expr {$y + $gate}] 0.3
-    ring [expr {$x - 1.3}] [expr {$y - 1.1}] [expr {$x + 1.3}] [expr {$y + 1.4}] n
+    side_ring [expr {$x - 1.3}] [expr {$y - 1.1}] [expr {$x + 1.3}] [expr {$y + 1.4}] n
     via1 [expr {$x - 1.3}] [expr {$y + 1.4}]
     hwire m2 [expr {$x - 1.3}] -11.8 [expr {$y + 1.4}] 0.3
     return $gate

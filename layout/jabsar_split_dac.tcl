@@ -32,19 +32,10 @@ proc mos {type w l nf topc botc x y {orient 0}} {
     global devices here
     set key [list $type $w $l $nf $topc $botc]
     if {![info exists devices($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type generated {*}[dict merge \
-            [sky130::${type}_defaults] \
-            [list w $w l $l nf $nf topc $topc botc $botc guard 0]]
-        set cell [instance list celldef generated]
-        select cell generated
-        delete
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
-        set diffusion [select bbox]
-        select clear
-        load $here
+        lassign [generate $type \
+            [list w $w l $l nf $nf topc $topc botc $botc guard 0] $here \
+            [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]] \
+            cell diffusion
         set devices($key) [list $cell \
             [expr {([lindex $diffusion 0] + [lindex $diffusion 2]) / 2}] \
             [expr {([lindex $diffusion 1] + [lindex $diffusion 3]) / 2}]]

@@ -32,19 +32,10 @@ proc mos {type x y w l nf} {
     set pfet [string match *pfet* $type]
     set key [list $type $w $l $nf]
     if {![info exists devices($key)]} {
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type generated {*}[dict merge \
-            [sky130::${type}_defaults] \
-            [list w $w l $l nf $nf topc $pfet botc [expr {!$pfet}] guard 0]]
-        set cell [instance list celldef generated]
-        select cell generated
-        delete
-        load $cell
-        box values -100000 -100000 100000 100000
-        select area [expr {$pfet ? "pdiff" : "ndiff"}]
-        set diffusion [select bbox]
-        select clear
-        load jabsar_split_sampler
+        lassign [generate $type \
+            [list w $w l $l nf $nf topc $pfet botc [expr {!$pfet}] guard 0] \
+            jabsar_split_sampler [expr {$pfet ? "pdiff" : "ndiff"}]] \
+            cell diffusion
         set devices($key) [list $cell [lindex $diffusion [expr {$pfet ? 3 : 1}]]]
     }
     lassign $devices($key) cell edge

@@ -40,23 +40,14 @@ proc device {type w l nf face} {
     set key [list $type $w $l $nf $face]
     if {![info exists devices($key)]} {
         set topc [expr {$face > 0 ? 1 : 0}]
-        box 0um 0um 0um 0um
-        magic::gencell sky130::$type generated {*}[dict merge \
-            [sky130::${type}_defaults] \
-            [list w $w l $l nf $nf topc $topc botc [expr {1 - $topc}] guard 0]]
-        set cell [instance list celldef generated]
-        select cell generated
-        delete
-        load $cell
         set p [string match *pfet* $type]
-        foreach {name layer} [list diff [expr {$p ? "pdiff" : "ndiff"}] \
-                cont [expr {$p ? "pdiffc" : "ndiffc"}] pad polycont] {
-            box values -100000 -100000 100000 100000
-            select area $layer
-            set bb($name) [lmap v [select bbox] {expr {$v / 200.0}}]
-            select clear
+        set boxes [lassign [generate $type \
+            [list w $w l $l nf $nf topc $topc botc [expr {1 - $topc}] guard 0] \
+            jabsar_split_timing [list [expr {$p ? "pdiff" : "ndiff"}] \
+            [expr {$p ? "pdiffc" : "ndiffc"}] polycont]] cell]
+        foreach name {diff cont pad} box $boxes {
+            set bb($name) [lmap v $box {expr {$v / 200.0}}]
         }
-        load jabsar_split_timing
         lassign $bb(cont) c1 c2 c3 c4
         set pitch [expr {($c3 - $c1 - 0.17) / $nf}]
         set contacts {}

@@ -36,11 +36,20 @@ corner's figures are given in the datasheet,
                                                     dac_p, ~dac_p ◄──┘
 ```
 
+The split variant has the same path with its own cells: jabsar_split_sampler,
+the drawn array jabsar_split_array behind jabsar_split_dac, and
+jabsar_split_timing. Its DAC takes the one trial bus dp[9:0] and inverts it
+for the n side inside the cell, and its digital pins (dp[9:0], sample,
+strobe, bias_en, comp) are driven and loaded by the kit's
+sky130_fd_sc_hd__buf_2 in the benches.
+
 ## 2 Results
 
 The figures below are the worst of the three corners (tt, ss_cold and
-ff_hot) in the CI run of commit 4dfbf48, one `bash .ci/run` in a fresh clone
-on 2026-12-24 in which all four configurations ended SIGNOFF PASS.
+ff_hot) in the CI run of commit 9776d4b, one `bash .ci/run` in a fresh clone
+on 2026-12-25 in which all seven configurations ended SIGNOFF PASS. The
+binary variant's figures read the same, to the digits shown, as in the CI
+run of 4dfbf48.
 
 | Row                                        | Limit                   | Binary       | Split        | Netlist                           |
 |--------------------------------------------|-------------------------|--------------|--------------|-----------------------------------|
@@ -61,8 +70,8 @@ on 2026-12-24 in which all four configurations ended SIGNOFF PASS.
 | conversion_boundary, 5 samples, 6 codes    | ±2 LSB                  |              | 0 LSB        | transistors                       |
 | latch_input_peak                           | ≤ 1.98 V                | 1.540 V      | 1.539 V      | transistors                       |
 | back_to_back, codes 20 and 1003            | ±2 LSB                  | 0 LSB        | 0 LSB        | transistors                       |
-| va_low                                     | ≥ −0.15 V               |              | −0.061 V     | transistors                       |
-| va_high                                    | ≤ 1.35 V                |              | 1.254 V      | transistors                       |
+| va_low                                     | ≥ −0.15 V               |              | −0.056 V     | transistors                       |
+| va_high                                    | ≤ 1.35 V                |              | 1.251 V      | transistors                       |
 | va_reset_leak                              | ≤ 0.5 nA                |              | 0.215 nA     | extracted array                   |
 | power, at tt                               | ≤ 250 µW                | 41.2 µW      | 35.5 µW      | transistors                       |
 | enob, worst of five DAC seeds              | ≥ 9.0 bit               | 9.93 bit     | 9.80 bit     | model                             |
@@ -73,21 +82,29 @@ on 2026-12-24 in which all four configurations ended SIGNOFF PASS.
 | flow_violations                            | 0                       | 0            | 0            | routed controller                 |
 | flow_setup_slack                           | ≥ 0                     | 15.104 ns    | 15.104 ns    | routed controller                 |
 | flow_hold_slack                            | ≥ 0                     | 0.170 ns     | 0.170 ns     | routed controller                 |
-| sampler_tau_spread                         | ≤ 1.5 ns                | 0.99 ns      | 0.83 ns      | schematic, array in split         |
-| reset_ron                                  | ≤ 100 Ω, split ≤ 1.2 kΩ | 81.4 Ω       | 623.5 Ω      | schematic                         |
-| release_step                               | ≥ 2 ns                  | 3.73 ns      | 3.73 ns      | schematic, array in split         |
-| closing_order                              | ≥ 2 ns                  | 3.34 ns      | 3.32 ns      | schematic, array in split         |
+| sampler_tau_spread                         | ≤ 1.5 ns                | 0.99 ns      | 0.84 ns      | schematic; split extracted        |
+| reset_ron                                  | ≤ 100 Ω, split ≤ 1.2 kΩ | 81.4 Ω       | 791.4 Ω      | schematic; split extracted        |
+| release_step                               | ≥ 2 ns                  | 3.73 ns      | 6.59 ns      | schematic; split extracted        |
+| closing_order                              | ≥ 2 ns                  | 3.34 ns      | 4.24 ns      | schematic; split extracted        |
+| sampler_tau_spread (split_sampler.toml)    | ≤ 1.5 ns                |              | 0.75 ns      | extracted sampler alone           |
+| release_step (split_timing.toml)           | ≥ 2 ns                  |              | 6.42 ns      | extracted timing alone            |
+| closing_order (split_timing.toml)          | ≥ 2 ns                  |              | 4.38 ns      | extracted timing alone            |
+| dac_settling (split_dac.toml), to 0.1 LSB  | ≤ 50 ns                 |              | 28.1 ns      | extracted DAC alone               |
+| dac_break_before_make (split_dac.toml)     | ≥ 0 ns                  |              | 0.075 ns     | extracted DAC alone               |
 | main_weight_error (split_array.toml)       | ≤ 0.25 LSB              |              | 0.034 LSB    | extracted array alone             |
 | sub_weight_error (split_array.toml)        | ≤ 0.25 LSB              |              | 0.170 LSB    | extracted array alone             |
 | single_first, after 20.4 µs of idle        | ±2 LSB                  | 0 LSB        | 0 LSB        | transistors                       |
 | single_second, −vd straight after          | ±2 LSB                  | 0 LSB        | 0 LSB        | transistors                       |
-| wake_bias                                  | ±1 %                    | −6×10⁻⁵ %    | −6×10⁻⁵ %    | transistors                       |
+| wake_bias                                  | ±1 %                    | −6×10⁻⁵ %    | −2×10⁻⁵ %    | transistors                       |
 | analog_idle_power, at ff_hot               | ≤ 1 µW                  | 0.615 µW     | 0.614 µW     | transistors                       |
-| idle_power, block and controller, at tt    | ≤ 1 µW                  | 0.184 µW     | 0.183 µW     | transistors and routed controller |
+| idle_power, block and controller, at tt    | ≤ 1 µW                  | 0.184 µW     | 0.184 µW     | transistors and routed controller |
 
-Transistors means the whole converter with the extracted comparator core
-(and, in the split variant, the extracted array) and the DAC, sampler and
-timing cells from their schematics with estimated wire loads. Every corner's
+Transistors means the whole converter. In the binary variant it has the
+extracted comparator core and the DAC, sampler and timing cells from their
+schematics with estimated wire loads. In the split variant every cell is
+extracted (array, DAC switches, samplers, timing and core) and joined by
+the top cell's schematic, jabsar_split_adc, with an estimated top-plate
+route of 20 fF a side, as the top cell is not drawn yet. Every corner's
 figure and the notes on each row are given in sections 9 and 10 of the
 [datasheet](doc/datasheet.rst), and the planted faults that the same run
 caught in its section 12.
@@ -99,17 +116,20 @@ Verilator co-simulation, Verilator, Icarus Verilog, Yosys with read_slang,
 Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, Python 3 with pytest, numpy and matplotlib, and `signoff`, the
 project's sign-off tool. Only a `signoff run` whose last line reads SIGNOFF
-PASS is signed off, and all four configurations in signoff/ end so:
+PASS is signed off, and all seven configurations in signoff/ end so:
 jabsar.toml (binary variant), jabsar_split.toml (split variant, the same
-locked rows), comparator.toml and split_array.toml (the drawn blocks).
+locked rows), and one for each drawn cell: comparator.toml (the comparator
+core), split_array.toml, split_dac.toml, split_sampler.toml and
+split_timing.toml (the split variant's array, DAC switches, samplers and
+timing).
 The make targets and the CI script are listed below.
 
 | Command | What it does |
 |---|---|
 | `make convert` | builds the controller library and converts the eight held inputs on transistors at tt, printing each code, its ideal code and the error |
 | `make convert-split` | the same on the split variant |
-| `make layout` | draws the comparator core and the split array into build/layout/ |
-| `make layout-plot` | renders both layouts into doc/jabsar_comparator_layout.png and doc/jabsar_split_array_layout.png |
+| `make layout` | draws the comparator core and the split variant's array, DAC switches, sampler and timing into build/layout/ |
+| `make layout-plot` | renders every drawn cell into doc/CELL_layout.png |
 | `make crossings` | runs the benches of both variants at the crossings of the ranges and writes doc/crossings.rst and doc/crossings_split.rst |
 | `make linearity` | runs the model bench of both variants at every corner and a ramp histogram of the model, and writes doc/linearity.rst and doc/linearity_split.rst |
 | `make sine` | converts a 64-word coherent sine at 31/64 of the sample rate on transistors at tt for both variants, each word from reset in its own run, and in the model on the same words, and writes doc/sine.rst and doc/datasheet_sine.png |
@@ -119,24 +139,35 @@ The make targets and the CI script are listed below.
 
 ## 4 CI time
 
-`bash .ci/run` on a fresh clone of commit 4dfbf48 with an empty HOME ended
-with all four configurations SIGNOFF PASS in 27 min 57 s of wall time and
-213.1 CPU minutes (user 208.2 and system 4.9 minutes of `time bash
-.ci/run`) on this 8-core machine, within the 30-minute aim and 240 CPU
-minutes. A second run on a fresh clone of 242f30b, which changes only the
-documents, read the same per-corner values in 28 min 10 s and 217.0 CPU
-minutes (user 212.1 and system 5.0 minutes), and one of 58ff7b9, whose DAC
-weight decks share one include, read them again in 25 min 13 s and 195.4
-CPU minutes (user 190.7 and system 4.7 minutes). `.ci/run` runs the four
-configurations side by side, the binary variant on five cores and the split
-variant on four (`signoff run -j`), the drawn blocks on one each, and
-`make test` beside them. The time of each bench is given in section 15 of
-the [datasheet](doc/datasheet.rst).
+CI time depends on the machine, so its budget is a ratio: the CPU minutes
+(user and system time of `time bash .ci/run`) of a fresh clone of the head
+against those of commit 58ff7b9, both measured on the same machine in the
+same sitting, at most 1.15 times. On 2026-12-25, on one 8-core machine, each
+in a fresh clone with an empty HOME, one after the other with nothing else
+heavy running:
+
+| Commit  | Wall time   | CPU minutes (user + system) | Result                                  |
+|---------|-------------|-----------------------------|-----------------------------------------|
+| 58ff7b9 | 22 min 14 s | 170.5 (166.5 + 4.0)         | all four configurations SIGNOFF PASS    |
+| 9776d4b | 28 min 4 s  | 176.1 (171.5 + 4.6)         | all seven configurations SIGNOFF PASS   |
+
+The ratio is 1.03. The extracted leaves cost the split variant's runs
+more (its rows took 1550 s against 1289 s), and its configuration now ends
+last, so the wall time grew more than the CPU time. `.ci/run` runs the
+seven configurations side by side, the binary variant on five cores and the
+split variant on four (`signoff run -j`), the drawn cells on one each, and
+`make test` beside them. Earlier figures on other machines (58ff7b9 took
+25 min 13 s and 195.4 CPU minutes on the machine where it was made) and the
+time of each bench are given in section 15 of the
+[datasheet](doc/datasheet.rst).
 
 ## 5 Open items
 
-signoff/pending is empty: every row of the specification is built and met
-in both variants, and so are the variants' own rows. Three checks of the
+signoff/pending holds two items, both of the split variant's top cell,
+which is not drawn yet: the cell itself (jabsar_split_adc, with its LEF and
+its own configuration) and its planted layout fault. Every row of the
+specification is built and met in both variants, and so are the variants'
+own rows and those of the drawn cells. Three checks of the
 routed controller lie outside the flow bench and were not made in full.
 The flow's KLayout deck checks the metal layers only, so the front-end
 rules are not checked in CI. Run by hand on 2026-12-24, Magic's full rules
@@ -150,11 +181,19 @@ design failures*, section 1.4). Antenna and density rules were not run on
 the routed controller. The flow's `make lvs` fails as installed and was not
 used.
 
-The split variant's DAC cells, samplers and timing are simulated from their
-schematics with estimated wire loads, as in the binary variant, and only its
-capacitor array is drawn. Its sub-array step at the 32-code boundaries moves
-by about ±0.15 LSB over the capacitor corners, because the bridge carries
-wiring capacitance that does not follow the MIM's corner.
+The split variant's leaf cells are drawn and extracted, but the top cell
+that joins them is a schematic: its top-plate routes are estimated at 20 fF
+a side, its supply straps, vref trunk and pins are not drawn, and no LEF
+exists. The comparator benches load the core with the array's extracted
+top plates and the core fixture's own reset devices and 25 fF estimate, not
+yet the top cell's extracted top load. Drawn, the release chain of the
+timing cell is about twice as slow as its schematic, which the rows allow
+(*jabsar design failures*, section 6.1). The extracted DAC lists its top
+resets as drawn fingers where the schematic lists single devices, and the
+two read 791 Ω and 624 Ω at ss_cold against 1.2 kΩ. The sub-array step
+at the 32-code boundaries moves by about ±0.15 LSB over the capacitor
+corners, because the bridge carries wiring capacitance that does not follow
+the MIM's corner.
 
 The model holds the input at the fall of sample, while the transistors hold
 it when the top-plate reset opens, so its sampling instants lead the
@@ -176,5 +215,4 @@ does not model the bias: a strobe while bias_en is low or waking would still
 decide as if biased. The wake cycle's settling is judged on the bias node
 only, whose error at the end of the wake cycle is below 0.0001 %, and the
 preamplifiers' own settling in the wake cycle is covered by the conversion
-rows that follow it. Section 11 of the plan, the whole drawn block of the
-split variant, is not begun.
+rows that follow it.
