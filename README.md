@@ -190,7 +190,15 @@ yet the top cell's extracted top load. Drawn, the release chain of the
 timing cell is about twice as slow as its schematic, which the rows allow
 (*jabsar design failures*, section 6.1). The extracted DAC lists its top
 resets as drawn fingers where the schematic lists single devices, and the
-two read 791 Ω and 624 Ω at ss_cold against 1.2 kΩ. The sub-array step
+two read 791 Ω and 624 Ω at ss_cold against 1.2 kΩ. The drawn DAC holds
+both sides in one cell, its p bottom plates leaving on one long edge and
+its n plates on the other, with both top resets at one end, while the
+array's p buses end on its left and its n buses on its right. In the
+floorplans worked by hand for the top cell, with the DAC beside the core
+and its resets towards the top-plate exits, one side's eleven bottom-plate
+lines run round the array or the core (about 450 µm, some 55 Ω on 0.4 µm
+of metal3, within the plan's 100 Ω), and one reset stub crosses the other
+side's top route under a vss shield; none was drawn. The sub-array step
 at the 32-code boundaries moves by about ±0.15 LSB over the capacitor
 corners, because the bridge carries wiring capacitance that does not follow
 the MIM's corner.
@@ -203,8 +211,9 @@ change the ENOB, but a model code of a fast input can differ from the
 transistors' by a few LSB ([datasheet](doc/datasheet.rst), section 14).
 The crossings (datasheet, section 13) were not repeated with the present
 offset bench or with the back_to_back bench, the single-shot bench or the
-hvt logic pfets of the timing and DAC cells, and neither they nor the sine
-record with the event clock that the converter decks now take.
+hvt logic pfets of the timing and DAC cells, nor on the split variant's
+drawn leaves, and neither they nor the sine record with the event clock
+that the converter decks now take.
 
 In single-shot mode the block's idle power at ff_hot is mostly the leakage
 of five standard pfets in the drawn comparator core's latch and buffer
