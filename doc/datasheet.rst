@@ -1650,10 +1650,14 @@ ngspice's devices are silent in transient.
 15 Simulation time
 ==================
 
-The split variant's drawn leaves were paid for on one 8-core machine on
-2026-12-25, where a fresh clone of 58ff7b9 took 22 min 14 s and 170.5 CPU
-minutes and one of 9776d4b, with the leaves drawn, 28 min 4 s and 176.1 CPU
-minutes (README, section 4), one after the other. ``signoff run
+On 2026-12-25, on one 8-core machine (machine A of the README's section
+4), a fresh clone of 58ff7b9 took 22 min 14 s and 170.5 CPU minutes and one
+of 9776d4b, with the split variant's leaves drawn, 28 min 4 s and 176.1 CPU
+minutes, one after the other: 1.03 times, within the budget of 1.15. On a
+second 8-core machine (machine B) the same day, two sittings of 88d3264,
+which runs the same extracted leaves as 9776d4b, read 281.5 and 293.1 CPU
+minutes against 220.3 and 214.8 for 58ff7b9: 1.28 and 1.36 times, and the
+budget stays open (section 15.1). ``signoff run
 signoff/jabsar_split.toml`` spent 1289 s on its rows and 30 s on its
 planted faults at 58ff7b9, and 1550 s and 113 s at 9776d4b; jabsar.toml
 spent 1271 s and 40 s, and 1054 s and 35 s, on the same cells. The table
@@ -1713,9 +1717,8 @@ one bench's minutes vary by up to a third between runs of the same netlist
      - 0.7
 
 The extracted DAC, samplers and timing add about 2 350 parasitic
-capacitors to each converter run of the split variant. No run was made
-cheaper to pay for them: the whole CI took 1.03 times the CPU time of
-58ff7b9, against a budget of 1.15.
+capacitors to each converter run of the split variant, and the kit's
+buf_2 drivers 84 transistors. No run was made cheaper to pay for them.
 
 In the CI run of 4dfbf48, ``signoff run signoff/jabsar.toml`` spent 1546 s
 on its rows and 63 s on its planted fault, and jabsar_split.toml 1618 s and
@@ -1976,3 +1979,33 @@ The one-run figures of the benches that did not change (resolve, flow,
 reset, preamp, sampler) read 25 to 110 % above those measured at 6ef07dc,
 which shows how much one run's time varies on this machine from one
 measurement to the next. The CI times above are those of whole runs.
+
+15.1 The CI budget on machine B
+-------------------------------
+
+On machine B (an AMD EPYC virtual machine of 8 cores) the split variant's
+converter deck at ff_hot, vd = 0.165234, taken from the CI run folders and
+run alone and alternately, took 29.3, 24.7 and 16.2 s of CPU time at
+58ff7b9 and 43.7, 27.8 and 35.3 s at 88d3264, about half as much again,
+where machine A's converter bench grew by 17 % (table above). Its
+iterations stay the same (8 743 and 8 617 in one run of each); the time per
+iteration grows with the circuit's 4 461 equations against 3 532: the
+drawn DAC, samplers and timing and the 14 buf_2 cells. One deck's CPU time
+on machine B also depends on the load: 58ff7b9's took 16.1 and 22.6 s
+alone and 20.2 to 26.5 s eight side by side. Two cheaper runs were tried,
+each on copies of the CI runs of 88d3264, and neither was taken:
+
+- ngspice's device bypass (``.option bypass=1``), which skips a device's
+  evaluation while its voltages barely move: 26.1 s against 39.5 s on
+  average over four runs of each, alternately, with every code unchanged
+  on five ss_cold boundary samples at vd = -0.001171875, one at
+  vd = -1.123828125, the single-shot runs at ss_cold and ff_hot
+  (vd = -0.165234) and the back-to-back run at ss_cold (vd = -1.151953).
+  The power of the boundary samples moved by +0.3 % to +11 % (sample 2:
+  29.83 to 33.15 µW), the latch input peak by up to 0.03 V and the idle
+  power at ff_hot from 0.614 to 0.638 µW, so the bypass trades the rows'
+  accuracy for time.
+- The drawn leaves' parasitic capacitors under 0.1 fF left out, as an
+  extraction of the project's own would do: 1 196 of 2 352 capacitors
+  kept, with 97.8 % of their capacitance; four runs of each side by side
+  read 41.1 s against 42.3 s, 3 % less, too little for its own extraction.

@@ -47,9 +47,10 @@ sky130_fd_sc_hd__buf_2 in the benches.
 
 The figures below are the worst of the three corners (tt, ss_cold and
 ff_hot) in the CI run of commit 9776d4b, one `bash .ci/run` in a fresh clone
-on 2026-12-25 in which all seven configurations ended SIGNOFF PASS. The
-binary variant's figures read the same, to the digits shown, as in the CI
-run of 4dfbf48.
+on 2026-12-25 in which all seven configurations ended SIGNOFF PASS, and
+read the same in the two CI runs of 88d3264 of section 4. The binary
+variant's figures read the same, to the digits shown, as in the CI run of
+4dfbf48.
 
 | Row                                        | Limit                   | Binary       | Split        | Netlist                           |
 |--------------------------------------------|-------------------------|--------------|--------------|-----------------------------------|
@@ -142,30 +143,50 @@ The make targets and the CI script are listed below.
 CI time depends on the machine, so its budget is a ratio: the CPU minutes
 (user and system time of `time bash .ci/run`) of a fresh clone of the head
 against those of commit 58ff7b9, both measured on the same machine in the
-same sitting, at most 1.15 times. On 2026-12-25, on one 8-core machine, each
-in a fresh clone with an empty HOME, one after the other with nothing else
-heavy running:
+same sitting, at most 1.15 times. Each run below was a fresh clone with an
+empty HOME, the runs of one sitting one after the other with nothing else
+heavy running, and every run ended green:
 
-| Commit  | Wall time   | CPU minutes (user + system) | Result                                  |
-|---------|-------------|-----------------------------|-----------------------------------------|
-| 58ff7b9 | 22 min 14 s | 170.5 (166.5 + 4.0)         | all four configurations SIGNOFF PASS    |
-| 9776d4b | 28 min 4 s  | 176.1 (171.5 + 4.6)         | all seven configurations SIGNOFF PASS   |
+| Sitting (2026-12-25)  | Commit  | Wall time   | CPU minutes (user + system) | Ratio | Configurations |
+|-----------------------|---------|-------------|-----------------------------|-------|----------------|
+| machine A, 8 cores    | 58ff7b9 | 22 min 14 s | 170.5 (166.5 + 4.0)         |       | four, all SIGNOFF PASS |
+|                       | 9776d4b | 28 min 4 s  | 176.1 (171.5 + 4.6)         | 1.03  | seven, all SIGNOFF PASS |
+| machine B, 8 cores    | 88d3264 | 43 min 30 s | 281.5 (275.5 + 6.1)         |       | seven, all SIGNOFF PASS |
+| (AMD EPYC virtual)    | 58ff7b9 | 28 min 17 s | 220.3 (215.2 + 5.1)         | 1.28  | four, all SIGNOFF PASS |
+|                       | 58ff7b9 | 27 min 47 s | 214.8 (209.8 + 5.0)         |       | four, all SIGNOFF PASS |
+|                       | 88d3264 | 46 min 6 s  | 293.1 (287.2 + 5.9)         | 1.36  | seven, all SIGNOFF PASS |
 
-The ratio is 1.03. The extracted leaves cost the split variant's runs
-more (its rows took 1550 s against 1289 s), and its configuration now ends
-last, so the wall time grew more than the CPU time. `.ci/run` runs the
-seven configurations side by side, the binary variant on five cores and the
-split variant on four (`signoff run -j`), the drawn cells on one each, and
-`make test` beside them. Earlier figures on other machines (58ff7b9 took
-25 min 13 s and 195.4 CPU minutes on the machine where it was made) and the
-time of each bench are given in section 15 of the
-[datasheet](doc/datasheet.rst).
+The budget is met on machine A and missed on machine B, where it stays
+open in signoff/pending. 88d3264 and 9776d4b run the same extracted
+netlists of the drawn leaves, and every figure of both variants read the
+same in the two runs of 88d3264; the binary variant's, the core's and the
+array's figures read the same at 58ff7b9 and 88d3264. On machine B the
+drawn leaves cost each converter-class run of the split variant about half
+as much again: the converter deck of ff_hot at vd = 0.165234 took 29.3,
+24.7 and 16.2 s of CPU time at 58ff7b9 and 43.7, 27.8 and 35.3 s at
+88d3264, run alone and alternately, where on machine A that bench's run
+minutes grew by 17 %. The same deck also took 16 to 23 s alone and 20 to
+27 s eight side by side, so a CI run that keeps all cores busy for longer
+pays more CPU time a run. Two cheaper runs were tried on copies of the CI
+runs and not taken (section 15 of the [datasheet](doc/datasheet.rst)):
+ngspice's device bypass cut a converter run's CPU time by about a third
+but moved the power of one boundary sample by 11 %, and leaving out the
+drawn leaves' parasitic capacitors below 0.1 fF saved 3 %.
+
+`.ci/run` runs the seven configurations side by side, the binary variant
+on five cores and the split variant on four (`signoff run -j`), the drawn
+cells on one each, and `make test` beside them. Earlier figures on other
+machines (58ff7b9 took 25 min 13 s and 195.4 CPU minutes on the machine
+where it was made) and the time of each bench are given in section 15 of
+the datasheet.
 
 ## 5 Open items
 
-signoff/pending holds two items, both of the split variant's top cell,
-which is not drawn yet: the cell itself (jabsar_split_adc, with its LEF and
-its own configuration) and its planted layout fault. Every row of the
+signoff/pending holds three items. Two are of the split variant's top
+cell, which is not drawn yet: the cell itself (jabsar_split_adc, with its
+LEF and its own configuration) and its planted layout fault. The third is
+the CI budget, missed on machine B of section 4 (1.28 and 1.36 times the
+CPU minutes of 58ff7b9, against 1.15), with two attempts recorded. Every row of the
 specification is built and met in both variants, and so are the variants'
 own rows and those of the drawn cells. Three checks of the
 routed controller lie outside the flow bench and were not made in full.
