@@ -158,20 +158,13 @@ heavy running, and every run ended green:
 
 The budget is met on machine A and missed on machine B, where it stays
 open in signoff/pending. 88d3264 and 9776d4b run the same extracted
-netlists of the drawn leaves, and every figure of both variants read the
-same in the two runs of 88d3264; the binary variant's, the core's and the
-array's figures read the same at 58ff7b9 and 88d3264. On machine B the
-drawn leaves cost each converter-class run of the split variant about half
-as much again: the converter deck of ff_hot at vd = 0.165234 took 29.3,
-24.7 and 16.2 s of CPU time at 58ff7b9 and 43.7, 27.8 and 35.3 s at
-88d3264, run alone and alternately, where on machine A that bench's run
-minutes grew by 17 %. The same deck also took 16 to 23 s alone and 20 to
-27 s eight side by side, so a CI run that keeps all cores busy for longer
-pays more CPU time a run. Two cheaper runs were tried on copies of the CI
-runs and not taken (section 15 of the [datasheet](doc/datasheet.rst)):
-ngspice's device bypass cut a converter run's CPU time by about a third
-but moved the power of one boundary sample by 11 %, and leaving out the
-drawn leaves' parasitic capacitors below 0.1 fF saved 3 %.
+netlists of the drawn leaves; every figure of both variants read the same
+in the two runs of 88d3264, and the binary variant's, the core's and the
+array's read the same at 58ff7b9 and 88d3264. On machine B each
+converter-class run of the split variant costs about half as much again
+with the drawn leaves. The runs behind that figure, and the two cheaper
+runs that were tried and not taken, are given in section 15.1 of the
+[datasheet](doc/datasheet.rst).
 
 `.ci/run` runs the seven configurations side by side, the binary variant
 on five cores and the split variant on four (`signoff run -j`), the drawn
@@ -186,9 +179,9 @@ signoff/pending holds three items. Two are of the split variant's top
 cell, which is not drawn yet: the cell itself (jabsar_split_adc, with its
 LEF and its own configuration) and its planted layout fault. The third is
 the CI budget, missed on machine B of section 4 (1.28 and 1.36 times the
-CPU minutes of 58ff7b9, against 1.15), with two attempts recorded. Every row of the
-specification is built and met in both variants, and so are the variants'
-own rows and those of the drawn cells. Three checks of the
+CPU minutes of 58ff7b9, against 1.15), with two attempts recorded. Every
+row of the specification is built and met in both variants, and so are
+the variants' own rows and those of the drawn cells. Three checks of the
 routed controller lie outside the flow bench and were not made in full.
 The flow's KLayout deck checks the metal layers only, so the front-end
 rules are not checked in CI. Run by hand on 2026-12-24, Magic's full rules
